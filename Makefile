@@ -1,0 +1,42 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+CELLS := pump_unit clock_driver comparator divider discharge
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+RANGE ?= act
+CORNER ?= tt
+TEMP ?= 25
+VDD ?=
+
+.PHONY: all netlist sim test unit signoff mc layout pex model datasheet clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt and .ends, so they are restored for plain ngspice
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/netlist/$*.log"; exit 1; }
+	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+sim: netlist
+	tclsh scripts/sim.tcl $(RANGE) $(CORNER) $(TEMP) $(VDD)
+
+unit:
+	tclsh tests/all.tcl
+
+test: netlist unit signoff
+
+signoff: netlist
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+mc layout pex model datasheet:
+	@echo "make $@: not built yet"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1. The last column names the bench or run that covers the finding, or says that it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - With each switch gate tied to the opposite flying node, a switch ends its transfer at slow_cold with a gate drive equal to the stage gain of 0.64 V, below threshold, so capacity falls to about the load current.
+     - serious
+     - Every switch gate is its own boosted node, driven through a boost capacitor and pinned by a cross-coupled restore pair.
+     - switches bench (``margin_mv`` at 2.85 and 3.15 V, slow_cold); ``capacity_ua`` printed by the active deck; startup row at every corner.
+   * - F2
+     - With both plates low in the dead time, the idle PMOS returns charge from the stage output, adding 135 to 180 uA of supply at typical.
+     - serious
+     - All four switches are off through the dead time, and plates move only at a phase's rising edge.
+     - active deck prints ``returned_pct`` beside ``idd_ma`` and ``efficiency_pct``.
+   * - F3
+     - Drain junctions are forward-biased at every pulse, and the bipolar action under the PMOS drains is not modelled.
+     - serious
+     - Each switch turns on with the edge that moves its node. The pump's SPICE level places a pnpMPA on every PMOS drain.
+     - active deck prints ``junction_forward_mv`` and ``junction_pct`` at every corner.
+   * - F4
+     - READY can rise with the rail low (VREF late or absent, power-up with EN high, CLK stopped).
+     - serious
+     - An undecided strobe counts as above, READY needs an above after a below and falls after eight belows in a row.
+     - not built yet (controller bench around the model).
+   * - F5
+     - Kickback and the comparator's gate load move TAP against VREF.
+     - minor
+     - The comparator's gate and the rhigh body capacitance are counted in the bottom compensation capacitor, and VREF carries a matching capacitance.
+     - comparator bench (trip read at TAP against VREF behind its source resistance, ``kickback_mv``).
+   * - F6
+     - The device-voltage budget allowed 3.6 V on hv devices and VDD on switch gates, both wrong.
+     - minor
+     - Budget restated as the kit's 3.3 V rating with L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
+     - active deck prints the largest VGS, VGD and VDS of the hv and lv devices through start-up, disable and restart.
+   * - F7
+     - Pulse charge was quoted at nominal MIM capacitance.
+     - minor
+     - Budgets restated at cap wcs and fast_hot.
+     - ripple row at every corner.
+   * - F8
+     - A switch that turns off while its own node moves conducts backwards, about 6% of each pulse at fast_hot.
+     - serious
+     - NMOS gates follow the non-overlapping phases, PMOS gates the complement of the other phase.
+     - active deck prints ``returned_pct`` at fast_hot and fast_cold.
+   * - F9
+     - In the dead time the node about to be pumped drains into the stage input, costing about 20% of each pulse at slow_cold.
+     - moderate
+     - All four switches are off through the dead time.
+     - ``capacity_ua`` at slow_cold and the startup row.
+   * - F10
+     - During start-up a restore PMOS gated by its own node cannot follow the rising stage output, and VOUT stalls.
+     - serious
+     - Each restore pair is cross-coupled, gated by the other branch's boosted gate.
+     - startup row at slow_cold, from EN with every node at 0 V.
+   * - F11
+     - A pump parked with a boosted gate on is overstressed at restart (VGS up to 4.2 V).
+     - serious
+     - EN low parks both segments in the dead-time state, and the discharge NMOS is slowed to about 100 kOhm.
+     - active deck ends with EN low and a restart, and prints the largest device voltages through it.
+   * - F12
+     - After a start in the standby range, segment B was never charged and conducts backwards at the switch to active.
+     - serious
+     - Segment B runs with segment A from every rise of EN until the first decision above.
+     - droop deck starts from EN in the standby range.
+   * - S1
+     - Magic extracts neither the tub junctions (isolbox) nor the substrate PNP under the PMOS drains, so a drawn pump either fails LVS against a SPICE level that holds them or loses their charge once the extraction is simulated. The output rows could then pass without any extracted pump.
+     - serious
+     - The twelve-unit array is drawn as one cell without isolbox or pnpMPA, with its flying nodes as pins, and a SPICE wrapper adds those devices around its extraction. The active and droop decks then run on the wrapped extraction and the extracted comparator. The probe in the design notes confirmed that Magic gives the tub its own net and no junction.
+     - not built yet (the core is not drawn); listed in the pending list.

@@ -1,0 +1,44 @@
+tollgatepump standby range, 4 MHz, 100 pF and 2 uA, enable and regulation
+
+.param vdd=1.2
+.param period=250n
+.param iload=2u
+.param t_enable=250n
+
+.include spice/tollgatepump.spice
+.include build/netlist/pump_unit.spice
+.include build/netlist/clock_driver.spice
+.include build/netlist/comparator.spice
+.include build/netlist/divider.spice
+.include build/netlist/discharge.spice
+
+xdut vdd 0 vout en range clk vref tollgatepump
+
+* supply and inputs through source impedances
+vdd vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} 125n 0.5n 0.5n {period/2-0.5n} {period})
+rclock clock_source clk 200
+venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
+renable enable_source en 1k
+vrange range_source 0 0
+rrange range_source range 1k
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+
+* load: 100 pF of mim and a sink that stops at 0 V
+xcload vout 0 cap_cmim w=258.2u l=258.2u
+vsense vout load 0
+bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
+
+.control
+save v(vdd) v(vout) v(en) i(vdd) i(vsense)
+tran 0.1n 45.1u 0 2n
+let idd = -i(vdd)
+let iout = i(vsense)
+set wr_singlescale
+set wr_vecnames
+wrdata standby.dat v(vout) idd iout v(vdd) v(en)
+meas tran vout_peak_v max v(vout)
+.endc
+
+.end
