@@ -22,7 +22,7 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/netlist/$*.log"; exit 1; }
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e 's/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 sim: netlist
 	tclsh scripts/sim.tcl $(RANGE) $(CORNER) $(TEMP) $(VDD)

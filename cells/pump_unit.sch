@@ -10,14 +10,14 @@ T {flying and boost capacitors, MIM bottom plate (Metal5) on the drive} 120 -110
 T {estimated wire loads} 120 150 0 0 0.3 0.3 {}
 T {W from the Ron and Cgg fit at slow_cold:
 1.43 kOhm at k*VDD, 20.5 fF of gate;
-L 0.6u since the gate sees up to 2 V} 240 -470 0 0 0.16 0.16 {}
+L 0.6u since the gate sees up to 1.8 V} 240 -470 0 0 0.16 0.16 {}
 T {same as the switch of A} 540 -470 0 0 0.16 0.16 {}
 T {pins its gate at IN in 3 ns
 (2u against 0.45p); L 0.6u} 240 -270 0 0 0.16 0.16 {}
 T {same as the restore of A} 540 -270 0 0 0.16 0.16 {}
 T {W 2.4x the NMOS for hole mobility:
 1.82 kOhm at k*VDD, 44 fF of gate;
-L 0.5u since the gate sees up to 2 V} 840 -470 0 0 0.16 0.16 {}
+L 0.5u since the gate sees up to 1.8 V} 840 -470 0 0 0.16 0.16 {}
 T {same as the switch of A} 1140 -470 0 0 0.16 0.16 {}
 T {pins its gate at OUT;
 drift is slow, 2u; L 0.5u} 840 -270 0 0 0.16 0.16 {}

@@ -4,9 +4,9 @@ tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disabl
 .param period=25n
 .param iload=100u
 .param t_enable=100n
-.param t_disable=7u
-.param t_restart=8u
-.param t_stop=9u
+.param t_disable=5u
+.param t_restart=5.5u
+.param t_stop=6.25u
 
 .include spice/tollgatepump.spice
 .include build/netlist/pump_unit.spice
@@ -18,7 +18,7 @@ tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disabl
 xdut vdd 0 vout en range clk vref tollgatepump
 
 * supply and inputs through source impedances
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 50n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 12.5n 0.5n 0.5n {period/2-0.5n} {period})
 rclock clock_source clk 200
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd} {t_disable} {vdd} {t_disable+1n} 0 {t_restart} 0 {t_restart+1n} {vdd})
@@ -33,18 +33,23 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 vsense vout load 0
 bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 
+.include tb/probes.inc
+
 .control
-save v(vdd) v(vout) v(clk) v(en) i(vdd) i(vsense) @c.xcload.c1[i] v(xdut.pla_sega) v(xdut.ph1_sega) v(xdut.ph2_sega)
-tran 0.1n 9u 0 0.5n
-let half = v(vdd)[0]/2
-let ipump = i(vsense) + @c.xcload.c1[i]
+tran 1n 6.25u 0 1n uic
+let half = vecmax(v(vdd))/2
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
 set wr_vecnames
 wrdata active.dat v(vout) idd iout v(vdd) v(en)
 
-* open-loop capacity from the start-up slope
+* stress figures over the regulation window
+let window_from = 3.5u
+let window_to = 5u
+.include tb/stress.inc
+
+* open-loop capacity at 3.0 V, extrapolated from the start-up slope at 2.4 and 2.85 V
 meas tran t_low when v(vout)=2.4 rise=1
 meas tran t_high when v(vout)=2.85 rise=1
 let from_low = t_low - 50n
@@ -57,8 +62,8 @@ let capacity_ua = 1e6*(i_high + (i_high - i_low)*(3.0 - 2.85)/(2.85 - 2.4))
 print capacity_ua
 
 * dead time and edge to plate in regulation
-meas tran t_plate when v(xdut.pla_sega)=$&half cross=1 td=5u
-meas tran t_phase_fall when v(xdut.ph1_sega)=$&half fall=1 td=5u
+meas tran t_plate when v(xdut.pla_sega)=$&half cross=1 td=3.5u
+meas tran t_phase_fall when v(xdut.ph1_sega)=$&half fall=1 td=3.5u
 meas tran t_phase_rise when v(xdut.ph2_sega)=$&half rise=1 td=$&t_phase_fall
 let dead_time_ns = 1e9*(t_phase_rise - t_phase_fall)
 let edge = floor((t_plate - 12.75n)/12.5n)*12.5n + 12.75n

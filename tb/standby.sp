@@ -15,7 +15,7 @@ tollgatepump standby range, 4 MHz, 100 pF and 2 uA, enable and regulation
 xdut vdd 0 vout en range clk vref tollgatepump
 
 * supply and inputs through source impedances
-vdd vdd 0 {vdd}
+vdd vdd 0 pwl(0 0 50n {vdd})
 vclock clock_source 0 pulse(0 {vdd} 125n 0.5n 0.5n {period/2-0.5n} {period})
 rclock clock_source clk 200
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
@@ -30,15 +30,20 @@ xcload vout 0 cap_cmim w=258.2u l=258.2u
 vsense vout load 0
 bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 
+.include tb/probes.inc
+
 .control
-save v(vdd) v(vout) v(en) i(vdd) i(vsense)
-tran 0.1n 45.1u 0 2n
+tran 1n 22u 0 2n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
 set wr_vecnames
 wrdata standby.dat v(vout) idd iout v(vdd) v(en)
-meas tran vout_peak_v max v(vout)
+
+* stress figures over the regulation window
+let window_from = 12u
+let window_to = 22u
+.include tb/stress.inc
 .endc
 
 .end

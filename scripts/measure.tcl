@@ -1,0 +1,252 @@
+namespace eval measure {
+    namespace export read_table ripple cycle_means settling average efficiency worst
+}
+
+# ngspice wrdata with wr_singlescale and wr_vecnames: one line of vector names, then one row of numbers
+# for each time point
+proc measure::read_table {path} {
+    if {![file isfile $path]} {
+        error "measure: $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set names {}
+    set table [dict create]
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    set count 0
+    foreach line [split $text \n] {
+        incr count
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0} {
+            continue
+        }
+        if {[llength $names] == 0} {
+            set names $fields
+            if {[llength [lsort -unique $names]] != [llength $names]} {
+                error "measure: $path line $count: repeated column name in '$line'"
+            }
+            foreach name $names {
+                dict set table $name {}
+            }
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "measure: $path line $count: [llength $fields] values for [llength $names] columns"
+        }
+        foreach name $names value $fields {
+            if {![regexp $number $value]} {
+                error "measure: $path line $count: '$value' is not a number"
+            }
+            dict lappend table $name [expr {double($value)}]
+        }
+    }
+    if {[llength $names] == 0} {
+        error "measure: $path: empty file"
+    }
+    if {[llength [dict get $table [lindex $names 0]]] < 2} {
+        error "measure: $path: fewer than two rows of data"
+    }
+    return $table
+}
+
+proc measure::Check {time values} {
+    if {[llength $time] != [llength $values]} {
+        error "measure: [llength $time] time points for [llength $values] values"
+    }
+    if {[llength $time] < 2} {
+        error "measure: fewer than two points"
+    }
+    set previous [lindex $time 0]
+    foreach t [lrange $time 1 end] {
+        if {$t < $previous} {
+            error "measure: time falls from $previous to $t"
+        }
+        set previous $t
+    }
+}
+
+proc measure::CheckSpan {time from to} {
+    if {$to <= $from} {
+        error "measure: window \[$from, $to\] is empty"
+    }
+    if {$from < [lindex $time 0] || $to > [lindex $time end]} {
+        error "measure: window \[$from, $to\] is outside the run \[[lindex $time 0], [lindex $time end]\]"
+    }
+}
+
+# index i of the last point with time(i) <= t, limited to the last interval
+proc measure::Locate {time t} {
+    set low 0
+    set high [expr {[llength $time] - 2}]
+    if {$t >= [lindex $time $high]} {
+        return $high
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $time $middle] <= $t} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+proc measure::Value {time values t} {
+    set i [Locate $time $t]
+    set t0 [lindex $time $i]
+    set t1 [lindex $time $i+1]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values $i+1]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# running trapezoidal integral at each point
+proc measure::Cumulative {time values} {
+    set sum 0.0
+    set result [list 0.0]
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t1 [lrange $time 1 end] v1 [lrange $values 1 end] {
+        set sum [expr {$sum + 0.5 * ($t1 - $t0) * ($v0 + $v1)}]
+        lappend result $sum
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+proc measure::IntegralTo {time values cumulative t} {
+    set i [Locate $time $t]
+    set t0 [lindex $time $i]
+    set v0 [lindex $values $i]
+    set vt [Value $time $values $t]
+    return [expr {[lindex $cumulative $i] + 0.5 * ($t - $t0) * ($v0 + $vt)}]
+}
+
+proc measure::Mean {time values from to} {
+    CheckSpan $time $from $to
+    set cumulative [Cumulative $time $values]
+    set area [expr {[IntegralTo $time $values $cumulative $to] - [IntegralTo $time $values $cumulative $from]}]
+    return [expr {$area / ($to - $from)}]
+}
+
+proc measure::ripple {time values from to} {
+    Check $time $values
+    CheckSpan $time $from $to
+    set low [Value $time $values $from]
+    set high $low
+    foreach t $time v $values {
+        if {$t > $from && $t < $to} {
+            if {$v < $low} {set low $v}
+            if {$v > $high} {set high $v}
+        }
+    }
+    set last [Value $time $values $to]
+    if {$last < $low} {set low $last}
+    if {$last > $high} {set high $last}
+    return [expr {$high - $low}]
+}
+
+proc measure::cycle_means {time values start period} {
+    Check $time $values
+    if {$period <= 0} {
+        error "measure: period $period is not positive"
+    }
+    CheckSpan $time $start [expr {$start + $period}]
+    set cumulative [Cumulative $time $values]
+    set means {}
+    set begin $start
+    set previous [IntegralTo $time $values $cumulative $begin]
+    set end [lindex $time end]
+    set slack [expr {1e-9 * $period}]
+    for {set k 1} {$start + $k * $period <= $end + $slack} {incr k} {
+        set finish [expr {min($start + $k * $period, $end)}]
+        set area [IntegralTo $time $values $cumulative $finish]
+        lappend means [expr {($area - $previous) / $period}]
+        set previous $area
+    }
+    return $means
+}
+
+proc measure::settling {time values start period final_from final_to tolerance} {
+    Check $time $values
+    if {$tolerance <= 0} {
+        error "measure: tolerance $tolerance is not positive"
+    }
+    set final [Mean $time $values $final_from $final_to]
+    set band [expr {$tolerance * abs($final)}]
+    set means [cycle_means $time $values $start $period]
+    set settled 0
+    set k 0
+    foreach mean $means {
+        incr k
+        if {abs($mean - $final) > $band} {
+            set settled $k
+        }
+    }
+    if {$settled == [llength $means]} {
+        error "measure: never settles within [expr {100.0 * $tolerance}]% of $final after $start"
+    }
+    return [expr {$settled * $period}]
+}
+
+proc measure::average {time values from period count} {
+    Check $time $values
+    if {$period <= 0 || $count < 1} {
+        error "measure: need a positive period and count, got $period and $count"
+    }
+    set to [expr {$from + $count * $period}]
+    if {$to > [lindex $time end] + 1e-9 * $period} {
+        error "measure: run ends at [lindex $time end], before $count periods from $from"
+    }
+    return [Mean $time $values $from [expr {min($to, [lindex $time end])}]]
+}
+
+# iout is positive for current delivered to the load, idd positive for current drawn from the supply
+proc measure::efficiency {time vout iout vdd idd from period count} {
+    foreach values [list $vout $iout $vdd $idd] {
+        Check $time $values
+    }
+    set output {}
+    foreach v $vout i $iout {
+        lappend output [expr {$v * $i}]
+    }
+    set input {}
+    foreach v $vdd i $idd {
+        lappend input [expr {$v * $i}]
+    }
+    set power_out [average $time $output $from $period $count]
+    set power_in [average $time $input $from $period $count]
+    if {$power_in <= 0} {
+        error "measure: supply power $power_in is not positive"
+    }
+    if {$power_out < 0} {
+        error "measure: output power $power_out is negative"
+    }
+    return [expr {100.0 * $power_out / $power_in}]
+}
+
+# direction max or min picks that extreme, abs the value of largest magnitude with its sign
+proc measure::worst {values direction} {
+    if {$direction ni {max min abs}} {
+        error "measure: direction '$direction' is not max, min or abs"
+    }
+    if {[llength $values] == 0} {
+        error "measure: no values to pick from"
+    }
+    set pick [lindex $values 0]
+    foreach value [lrange $values 1 end] {
+        switch -- $direction {
+            max {if {$value > $pick} {set pick $value}}
+            min {if {$value < $pick} {set pick $value}}
+            abs {if {abs($value) > abs($pick)} {set pick $value}}
+        }
+    }
+    return $pick
+}

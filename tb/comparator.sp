@@ -1,0 +1,121 @@
+comparator behind the divider, trip point, decision time and kickback
+.include build/netlist/comparator.spice
+.include build/netlist/divider.spice
+
+.param vdd=1.2
+.param period=12.5n
+.param first=5n
+.param vstart=2.95
+.param vstop=3.05
+.param thold=125n
+.param tramp=2.5u
+
+vdd vdd 0 {vdd}
+
+* output source, 1 kOhm into the 100 pF rail capacitor
+vsource source 0 pwl(0 {vstart} {thold} {vstart} {thold+tramp} {vstop})
+xrsource source vout 0 rppd w=2u l=7.445u m=1 b=0
+xcload vout 0 cap_cmim w=258u l=258u m=1
+
+* reference, 0.6 V through 10 kOhm
+vreference refsource 0 0.6
+xrreference refsource vref 0 rppd w=1u l=38.42u m=1 b=0
+
+* strobe, 2.5 ns wide at half swing, through 500 Ohm
+vstrobe strobe 0 pulse(0 {vdd} {first} 100p 100p 2.4n {period})
+xrstrobe strobe ckp 0 rppd w=2u l=3.59u m=1 b=0
+
+xdivider vout tap vref 0 divider
+xdut vdd 0 ckp tap vref below above held comparator
+
+* kit cell inputs as loads
+xloadbelow belowload below vdd 0 sg13g2_inv_1
+xloadabove aboveload above vdd 0 sg13g2_inv_1
+xloadheld heldload held vdd 0 sg13g2_inv_1
+
+.control
+set num_threads=1
+save vdd vout tap vref ckp below above held
+
+* ramp: TAP from 10 mV below VREF to 10 mV above, 0.1 mV a strobe, 212 strobes
+tran 100p 2.65u
+let half = v(vdd)[0]/2
+let ratio = v(tap)[0]/v(vout)[0]
+meas tran firstbelow when v(below)=$&half rise=1
+meas tran firstabove when v(above)=$&half rise=1
+if firstbelow >= firstabove
+  echo "error: no decision below ahead of the first decision above"
+  quit 1
+end
+
+* trip point, TAP less VREF at the strobe edge of the first decision above
+let strobes = floor((firstabove - 5n)/12.5n) + 1
+meas tran edge when v(ckp)=$&half rise=$&strobes
+meas tran tripup find v(tap) at=$&edge
+meas tran tripdown find v(vref) at=$&edge
+let trip = tripup - tripdown
+let offset_mv = trip*1000
+echo "offset_mv = $&offset_mv"
+set trip = "$&trip"
+set ratio = "$&ratio"
+
+* decision and kickback on the 8th strobe with TAP held 1 mV below, then above, the trip point.
+* the held level is corrected once from the input seen at that strobe edge.
+* TAP settles over microseconds, so each input is taken about its own mean over the strobe period,
+* which is its undisturbed level once the strobes have run long enough.
+foreach side -1 1
+  let target = $trip + $side*1m
+  let level = (0.6 + target)/$ratio
+  set target = "$&target"
+  set level = "$&level"
+  foreach pass 1 2
+    alterparam vstart=$level
+    alterparam vstop=$level
+    reset
+    tran 100p 120n
+    let half = v(vdd)[0]/2
+    meas tran start when v(ckp)=$&half rise=8
+    meas tran seentap find v(tap) at=$&start
+    meas tran seenref find v(vref) at=$&start
+    let level = $level + ($target - seentap + seenref)/$ratio
+    set level = "$&level"
+  end
+  if $side < 0
+    meas tran decided when v(below)=$&half rise=1 td=$&start
+  else
+    meas tran decided when v(above)=$&half rise=1 td=$&start
+  end
+  let decision = decided - start
+  let finish = start + 12.5n
+  meas tran meantap avg v(tap) from=$&start to=$&finish
+  meas tran meanref avg v(vref) from=$&start to=$&finish
+  let disturbance = (v(tap) - meantap) - (v(vref) - meanref)
+  meas tran kickhigh max disturbance from=$&start to=$&decided
+  meas tran kicklow min disturbance from=$&start to=$&decided
+  let kick = abs(kickhigh)
+  if abs(kicklow) > kick
+    let kick = abs(kicklow)
+  end
+  let overdrive = (seentap - seenref - $trip)*1000
+  echo "overdrive $&overdrive mV, decision $&decision s, kickback $&kick V"
+  if $side < 0
+    set decision_below = "$&decision"
+    set kick_below = "$&kick"
+  else
+    set decision_above = "$&decision"
+    set kick_above = "$&kick"
+  end
+end
+
+let decision_ns = $decision_below*1e9
+if $decision_above > $decision_below
+  let decision_ns = $decision_above*1e9
+end
+let kickback_mv = $kick_below*1000
+if $kick_above > $kick_below
+  let kickback_mv = $kick_above*1000
+end
+echo "decision_ns = $&decision_ns"
+echo "kickback_mv = $&kickback_mv"
+.endc
+.end
