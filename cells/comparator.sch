@@ -93,28 +93,28 @@ C {devices/lab_pin.sym} 520 130 0 1 {name=l43 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 520 100 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches MRP} 560 120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -50 0 0 {name=MAP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -50 0 0 {name=MAP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -80 0 1 {name=l45 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 -50 0 0 {name=l46 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 920 -20 0 1 {name=l47 sig_type=std_logic lab=ABOVE}
 C {devices/lab_pin.sym} 920 -50 0 1 {name=l48 sig_type=std_logic lab=VDD}
-T {drives a kit cell input} 960 -30 0 0 0.2 0.2 {}
+T {strong pull-up, drives a kit cell input} 960 -30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MAN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MAN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 1 {name=l49 sig_type=std_logic lab=ABOVE}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l50 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 920 130 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 100 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {threshold above mid-rail, so ABOVE rises early as x falls} 960 120 0 0 0.2 0.2 {}
+T {weak long pull-down puts the threshold near 0.3 V, so the dip of the losing node near the trip point gives no pulse} 960 120 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -50 0 0 {name=MBP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -50 0 0 {name=MBP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1170 -80 0 1 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1130 -50 0 0 {name=l54 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1170 -20 0 1 {name=l55 sig_type=std_logic lab=BELOW}
 C {devices/lab_pin.sym} 1170 -50 0 1 {name=l56 sig_type=std_logic lab=VDD}
 T {matches MAP} 1210 -30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 100 0 0 {name=MBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 100 0 0 {name=MBN l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1170 70 0 1 {name=l57 sig_type=std_logic lab=BELOW}
 C {devices/lab_pin.sym} 1130 100 0 0 {name=l58 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1170 130 0 1 {name=l59 sig_type=std_logic lab=VSS}

@@ -15,6 +15,8 @@ set units 4
 set flying 1.8e-12
 set bottom_plate 0.005
 set widths {5 10 20 40}
+# the PMOS is 2.4 times wider, for its lower mobility
+set pmos_ratio 2.4
 set stages {2 3 4}
 
 # switch simulations
@@ -26,12 +28,14 @@ set deck [list "* sg13_hv switch fit" [kit::header $process $temp $vdd]]
 foreach width $widths {
     foreach {kind length} {nmos 0.6 pmos 0.5} {
         set sign [expr {$kind eq "nmos" ? 1 : -1}]
+        set drawn [expr {$kind eq "nmos" ? $width : $pmos_ratio * $width}]
+        set fingers [expr {max(1, int($drawn / 5))}]
         # on: small drain-source voltage, body at source
-        lappend deck "Xon${kind}$width d_on${kind}$width g_on${kind}$width 0 0 sg13_hv_$kind w=${width}u l=${length}u ng=[expr {max(1, $width / 5)}]"
+        lappend deck "Xon${kind}$width d_on${kind}$width g_on${kind}$width 0 0 sg13_hv_$kind w=${drawn}u l=${length}u ng=$fingers"
         lappend deck "Vdon${kind}$width d_on${kind}$width 0 [expr {$sign * 0.05}]"
         lappend deck "Vgon${kind}$width g_on${kind}$width 0 dc [expr {$sign * $drive}] ac 1"
         # off: gate and drain capacitance at the source level
-        lappend deck "Xoff${kind}$width d_off${kind}$width g_off${kind}$width 0 0 sg13_hv_$kind w=${width}u l=${length}u ng=[expr {max(1, $width / 5)}]"
+        lappend deck "Xoff${kind}$width d_off${kind}$width g_off${kind}$width 0 0 sg13_hv_$kind w=${drawn}u l=${length}u ng=$fingers"
         lappend deck "Vdoff${kind}$width d_off${kind}$width 0 dc 0 ac 1"
         lappend deck "Vgoff${kind}$width g_off${kind}$width 0 dc 0 ac 1"
     }
@@ -86,7 +90,7 @@ puts [format "ron_ohm_um = %.4g" [expr {$ron_sum / [llength $widths]}]]
 puts [format "cp_ff_per_um = %.4g" [expr {$cp_sum / [llength $widths] * 1e15}]]
 
 # efficiency of the candidates
-puts [format "%-7s %-9s %-10s %-10s %-8s %-8s" stages width_um ron_ohm cp_ff eta_pct ideal_pct]
+puts [format "%-7s %-9s %-10s %-10s %-8s %-8s" stages nmos_um ron_ohm cp_ff eta_pct ideal_pct]
 foreach n $stages {
     foreach width $widths {
         set resistance [expr {$ron($width) / $units}]

@@ -182,6 +182,9 @@ proc measure::settling {time values start period final_from final_to tolerance} 
     set final [Mean $time $values $final_from $final_to]
     set band [expr {$tolerance * abs($final)}]
     set means [cycle_means $time $values $start $period]
+    # only periods that end by final_to count, so a later disable does not read as unsettled
+    set count [expr {int(($final_to - $start) / $period + 1e-9)}]
+    set means [lrange $means 0 [expr {$count - 1}]]
     set settled 0
     set k 0
     foreach mean $means {

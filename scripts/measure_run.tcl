@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
-    active  {file active.dat  period 25e-9  from 3.5e-6 count 60 current_scale 1e3 current idd_ma}
-    standby {file standby.dat period 250e-9 from 12e-6 count 40 current_scale 1e6 current idd_ua}
+    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma}
+    standby {file standby.dat period 250e-9 from 12e-6 count 24 current_scale 1e6 current idd_ua}
 }
 
 set name [lindex $argv 0]

@@ -21,3 +21,7 @@
 .save @q.xdut.xpump.xq2b2_a.qpnpmpa[ic] @q.xdut.xpump.xq2b2_b.qpnpmpa[ic] @q.xdut.xpump.xq2b3_a.qpnpmpa[ic] @q.xdut.xpump.xq2b3_b.qpnpmpa[ic]
 .save @q.xdut.xpump.xq3a_a.qpnpmpa[ic] @q.xdut.xpump.xq3a_b.qpnpmpa[ic] @q.xdut.xpump.xq3b1_a.qpnpmpa[ic] @q.xdut.xpump.xq3b1_b.qpnpmpa[ic]
 .save @q.xdut.xpump.xq3b2_a.qpnpmpa[ic] @q.xdut.xpump.xq3b2_b.qpnpmpa[ic] @q.xdut.xpump.xq3b3_a.qpnpmpa[ic] @q.xdut.xpump.xq3b3_b.qpnpmpa[ic]
+.save @n.xdut.xpump.xs3a.xmpa.nsg13_hv_pmos[ids] @n.xdut.xpump.xs3a.xmpb.nsg13_hv_pmos[ids]
+.save @n.xdut.xpump.xs3b1.xmpa.nsg13_hv_pmos[ids] @n.xdut.xpump.xs3b1.xmpb.nsg13_hv_pmos[ids]
+.save @n.xdut.xpump.xs3b2.xmpa.nsg13_hv_pmos[ids] @n.xdut.xpump.xs3b2.xmpb.nsg13_hv_pmos[ids]
+.save @n.xdut.xpump.xs3b3.xmpa.nsg13_hv_pmos[ids] @n.xdut.xpump.xs3b3.xmpb.nsg13_hv_pmos[ids]

@@ -33,7 +33,7 @@ bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 .include tb/probes.inc
 
 .control
-tran 1n 22u 0 2n uic
+tran 1n 18.1u 0 2n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
@@ -42,7 +42,7 @@ wrdata standby.dat v(vout) idd iout v(vdd) v(en)
 
 * stress figures over the regulation window
 let window_from = 12u
-let window_to = 22u
+let window_to = 18u
 .include tb/stress.inc
 .endc
 

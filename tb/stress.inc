@@ -5,8 +5,8 @@ let stage_in_2 = v(xdut.xpump.n1)
 let stage_out_2 = v(xdut.xpump.n2)
 let stage_in_3 = v(xdut.xpump.n2)
 let stage_out_3 = v(vout)
-let hv_vgs_v = vecmax(abs(v(vout) - v(xdut.enb)))
-let hv_vgd_v = 0
+let hv_vgs_v = vecmax(abs(v(xdut.enb)))
+let hv_vgd_v = vecmax(abs(v(vout) - v(xdut.enb)))
 let hv_vds_v = vecmax(abs(v(vout)))
 let junction_forward_mv = 0
 let junction_charge = 0
@@ -44,12 +44,19 @@ foreach net pla_sega plb_sega ph1_sega ph2_sega ph1n_sega ph2n_sega pla_segb plb
   let lv_overshoot_mv = max(lv_overshoot_mv, 1000*max(vecmax(node - v(vdd)), vecmax(-node)))
 end
 
-* charge delivered and returned by the pump in the window
-let ipump = i(vsense) + @c.xcload.c1[i]
-let forward = integ(ipump * (ipump gt 0) * window)
-let backward = integ(-ipump * (ipump lt 0) * window)
-let delivered = forward[length(forward) - 1]
-let returned = backward[length(backward) - 1]
+* charge through the output PMOS channels, forward and backward
+let delivered = 0
+let returned = 0
+foreach part a b1 b2 b3
+  foreach node a b
+    let drain = v(xdut.xpump.s3{$part}_{$node})
+    let channel = abs(@n.xdut.xpump.xs3{$part}.xmp{$node}.nsg13_hv_pmos[ids]) * window
+    let forward = integ(channel * (drain gt v(vout)))
+    let backward = integ(channel * (drain le v(vout)))
+    let delivered = delivered + forward[length(forward) - 1]
+    let returned = returned + backward[length(backward) - 1]
+  end
+end
 let phase_high = (v(xdut.phase) gt v(vdd)/2) * window
 let samples = length(phase_high)
 let toggles = mean(abs(phase_high[1, samples - 1] - phase_high[0, samples - 2])) * (samples - 1)

@@ -161,6 +161,12 @@ test settling-3 {counted from the start time} -body {
     format %.3f [measure::settling $grid $values 1 0.5 21 31 0.02]
 } -result 4.000
 
+test settling-5 {a disable after the final window is not read} -body {
+    set grid [uneven_grid 0 40 0.004]
+    set values [sample $grid {$t < 30 ? 3 * (1 - exp(-$t)) : 3 * exp(-($t - 30))}]
+    format %.3f [measure::settling $grid $values 0 0.5 20 30 0.02]
+} -result 4.000
+
 test settling-4 {never settles} -body {
     set grid [uneven_grid 0 10 0.01]
     measure::settling $grid [sample $grid {1 + 0.1 * $t}] 0 0.5 8 10 0.02
