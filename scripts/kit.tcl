@@ -22,7 +22,7 @@ proc kit::header {process temp vdd} {
     lappend lines ".include $models/sg13g2_bondpad.lib"
     variable root
     lappend lines ".include [file join $root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    lappend lines ".option method=gear reltol=5e-4 gmin=1e-11 rshunt=1e12"
+    lappend lines ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 gmin=1e-11 rshunt=1e12"
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd"
     return [join $lines \n]

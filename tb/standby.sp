@@ -1,9 +1,10 @@
-tollgatepump standby range, 4 MHz, 100 pF and 2 uA, enable and regulation
+tollgatepump standby range, 4 MHz, 100 pF and 2 uA, entered from the active range after start-up
 
 .param vdd=1.2
 .param period=250n
 .param iload=2u
-.param t_enable=250n
+.param t_enable=100n
+.param t_sleep=1.5u
 
 .include spice/tollgatepump.spice
 .include build/netlist/pump_unit.spice
@@ -16,11 +17,13 @@ xdut vdd 0 vout en range clk vref tollgatepump
 
 * supply and inputs through source impedances
 vdd vdd 0 pwl(0 0 50n {vdd})
-vclock clock_source 0 pulse(0 {vdd} 125n 0.5n 0.5n {period/2-0.5n} {period})
+* 40 MHz for 60 periods, whose last falling edge is at t_sleep, then 4 MHz; the sources add in series
+vclock_fast clock_fast 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 12n 25n 60)
+vclock_slow clock_source clock_fast pulse(0 {vdd} {t_sleep+125n} 0.5n 0.5n 124.5n {period})
 rclock clock_source clk 200
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
 renable enable_source en 1k
-vrange range_source 0 0
+vrange range_source 0 pwl(0 {vdd} {t_sleep} {vdd} {t_sleep+1n} 0)
 rrange range_source range 1k
 vreference reference_source 0 0.6
 rreference reference_source vref 10k
@@ -33,7 +36,7 @@ bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 .include tb/probes.inc
 
 .control
-tran 1n 18.1u 0 2n uic
+tran 1n 11.1u 0 2n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
@@ -41,8 +44,8 @@ set wr_vecnames
 wrdata standby.dat v(vout) idd iout v(vdd) v(en)
 
 * stress figures over the regulation window
-let window_from = 12u
-let window_to = 18u
+let window_from = 5u
+let window_to = 11u
 .include tb/stress.inc
 .endc
 

@@ -12,7 +12,11 @@ The specification's efficiency equation was evaluated by `tclsh scripts/eta.tcl 
 
 ## Operating point of the pump
 
-The boosted gates and the cross-coupled restore pairs have no DC path while the switches are off, so ngspice's operating point failed in gmin and source stepping. Every simulation now carries `rshunt=1e12`, a 1 TOhm shunt on each node that draws 3 pA at 3 V, which is far below any junction leakage that the figures care about. The whole-circuit decks also start from rest with the supply ramped in 50 ns and `uic`, so that the latches settle while EN is low.
+The boosted gates and the cross-coupled restore pairs have no DC path while the switches are off, so ngspice's operating point failed in gmin and source stepping. Every simulation now carries `rshunt=1e12`, a 1 TOhm shunt on each node that draws 3 pA at 3 V, which is far below any junction leakage that the figures care about. The whole-circuit decks and the switches bench also start from rest with the supply ramped and `uic`, so that the latches settle while EN is low.
+
+## Simulator tolerances
+
+With `reltol=1e-3` or `5e-4` the whole-circuit runs stopped at random points with "timestep too small", most often in the ring-to-substrate diode of a stage-2 tub (a kit diode with a series resistance and no capacitance of its own) and sometimes at the first node of the netlist, which is where ngspice reports a solution that has gone to NaN. A 30-sample comparator run lost 2 samples the same way. `reltol=1e-4` carried the whole macro through its first microsecond but doubles the run time. The options now are `method=gear reltol=5e-4 vntol=1e-5 abstol=1e-11 gmin=1e-11 rshunt=1e12`. The absolute tolerances of 10 uV and 10 pA and the junction shunt of 10 pS (30 pA at 3 V on each junction) are far below the millivolts and microamps that the figures resolve, and the failing comparator sample passed with them, within 0.2 mV of its result at `reltol=1e-4`.
 
 ## Forward-biased tub at start-up
 
