@@ -32,7 +32,7 @@ set num_threads=1
 
 * Overdrive of a switch is its VGS (from the lower channel terminal for the NMOS, the higher for
 * the PMOS) less the PSP model's own threshold vth at that device's bias (its VSB and VDS), read
-* through the @ probe 50 ps before its phase falls through 95% of VDD, at the first fall after 850 ns, once the stages have pumped up from rest. A constant-current
+* through the @ probe 50 ps before its drive is 15% of VDD off the rail, at the first such edge after 850 ns, once the stages have pumped up from rest. A constant-current
 * threshold (100 nA*W/L at 50 mV, zero VSB, slow_cold) lies 6 mV (NMOS) and 43 mV (PMOS) above vth.
 set stages = ( 1 2 3 )
 set units = ( a b1 b2 b3 )
@@ -45,29 +45,39 @@ foreach s $stages
     save @n.xpump.xs{$s}{$u}.xmpa.nsg13_hv_pmos[vth] @n.xpump.xs{$s}{$u}.xmpb.nsg13_hv_pmos[vth]
   end
 end
-save v(vdd) v(xpump.n1) v(xpump.n2) v(vout) v(ph1a) v(ph2a) v(ph1b) v(ph2b)
+save v(vdd) v(xpump.n1) v(xpump.n2) v(vout) v(ph1a) v(ph2a) v(ph1b) v(ph2b) v(ph1na) v(ph2na) v(ph1nb) v(ph2nb)
 
 set margin = 1
 set counted = 0
 foreach vheld 2.85 3.15
   alterparam vhold = $vheld
   reset
-  tran 1n 900n 0 0.25n uic
+  tran 1n 880n 0 0.25n uic
 
-* NMOS A and PMOS B end their transfer as PH1 falls, NMOS B and PMOS A as PH2 falls
-  let level = 0.95*v(vdd)[length(v(vdd)) - 1]
-  meas tran fall1a when v(ph1a)=$&level fall=1 td=850n
-  meas tran fall2a when v(ph2a)=$&level fall=1 td=850n
-  meas tran fall1b when v(ph1b)=$&level fall=1 td=850n
-  meas tran fall2b when v(ph2b)=$&level fall=1 td=850n
+* each switch ends its transfer as its own drive leaves the rail: PH1 (NMOS A), PH2 (NMOS B),
+* PH1N (PMOS B) and PH2N (PMOS A)
+* phase 1 ends about 3 ns after the clock edge at 850 ns and phase 2 about 3 ns after the one
+* at 862.5 ns; the levels sit below the ringing that follows a phase's own rise
+  let high = 0.85*v(vdd)[length(v(vdd)) - 1]
+  let low = 0.15*v(vdd)[length(v(vdd)) - 1]
+  foreach segment a b
+    meas tran fall1{$segment} when v(ph1{$segment})=$&high fall=1 td=850n
+    meas tran fall2{$segment} when v(ph2{$segment})=$&high fall=1 td=860n
+    meas tran rise1{$segment} when v(ph1n{$segment})=$&low rise=1 td=850n
+    meas tran rise2{$segment} when v(ph2n{$segment})=$&low rise=1 td=860n
+  end
   foreach segment 1 2
     if $segment = 1
-      let t1 = fall1a - 50p
-      let t2 = fall2a - 50p
+      let t_na = fall1a - 50p
+      let t_nb = fall2a - 50p
+      let t_pb = rise1a - 50p
+      let t_pa = rise2a - 50p
       set units = ( a )
     else
-      let t1 = fall1b - 50p
-      let t2 = fall2b - 50p
+      let t_na = fall1b - 50p
+      let t_nb = fall2b - 50p
+      let t_pb = rise1b - 50p
+      let t_pa = rise2b - 50p
       set units = ( b1 b2 b3 )
     end
     foreach s $stages
@@ -94,10 +104,10 @@ foreach vheld 2.85 3.15
         let m_nb = -1
         let m_pa = -1
         let m_pb = -1
-        meas tran m_na find ov_na at=t1
-        meas tran m_pb find ov_pb at=t1
-        meas tran m_nb find ov_nb at=t2
-        meas tran m_pa find ov_pa at=t2
+        meas tran m_na find ov_na at=t_na
+        meas tran m_pb find ov_pb at=t_pb
+        meas tran m_nb find ov_nb at=t_nb
+        meas tran m_pa find ov_pa at=t_pa
         foreach sw na nb pa pb
           let m = m_{$sw}
           let c = $counted + 1
