@@ -46,17 +46,25 @@ The NAND latch that gives HELD was first driven straight from the StrongARM's in
 
 Within about 1 mV of the trip point the losing StrongARM node dips to 0.53 to 0.6 V before the latch resolves, and the output inverters, whose threshold sat above mid-rail, passed runt pulses of 0.2 to 0.6 V on BELOW or ABOVE. A runt into the PHASE flip-flop's clock can toggle it or leave it metastable. The output inverters now have a 2 um pull-up and a weak 0.3/0.5 um pull-down, which puts their threshold near 0.3 V, so only the node that the latch pulls to ground switches an output. The comparator bench at typical gives 0.10 mV of offset without mismatch, 0.36 ns of decision time and 0.40 mV of kickback after the change (`signoff sim signoff/tollgatepump.toml comparator --corner typical --samples 0`).
 
+## Switches bench sampling
+
+The switches bench was first driven from pulse sources through rsil resistors, which stand in for the clock driver, and gave 289 mV of margin at slow_cold. Once the real clock driver drove the pump, the margin read 7 mV, because every switch was sampled 50 ps before its phase fell, while the complement that drives a PMOS boost capacitor leaves its rail about 0.1 ns before the phase does, and segment B's phase rings through 95% of VDD just after it rises. Each switch is now sampled 50 ps before its own drive (PH1, PH2, PH1N or PH2N of its segment) is 15% of VDD off the rail, and the run starts from rest so that no initial condition on a stage node disagrees with the supply.
+
 ## Divider length
 
 The rhigh symbol's resistance formula is about 9.5% low against the kit's model, so the unit length (36.44 um in ten legs for 1.200 MOhm) was set from simulation.
 
 ## Open items
 
-These misses were found in the first cuts and are not fixed yet.
+These misses stand after the first whole-circuit run on the schematic. The figures come from the `signoff run` of `.ci/run` on the committed sources, except where a command is named.
 
-| Item | Figure | Budget | Cause |
+| Item | Figure | Budget | Cause or state |
 |---|---|---|---|
-| comparator offset sigma, 30 samples at typical | 3.41 mV | 3 mV in all (specification 5 mV, stretch 3 mV) | the latch NMOS refers to the input with a gain of 0.27 and gives about 2.4 mV |
-| divider ratio in mid band | 0.1909 near 316 kHz | 0.2 | rhigh body capacitance of the upper units |
+| comparator offset sigma, 30 samples at typical | 3.46 mV | 3 mV in all (specification 5 mV, stretch 3 mV) | the latch NMOS refers to the input with a gain of 0.27 and give about 2.4 mV; 4/0.5 um latch NMOS gave about 1.1 mV but, with the first output stage, runt pulses and a trip point moved by 1.2 mV, so they were not kept |
+| charge returned through the output PMOS channels | 2.3 to 2.8% in the active range | 2% | not yet traced to an edge; the active deck prints it at every corner |
+| substrate PNP collector charge | 1.9 to 3.3% in the active range, up to 4.4% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
+| driver outputs beyond their rails | up to 149 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
+| divider ratio in mid band | 0.1909 near 316 kHz | 0.2 | rhigh body capacitance of the upper units (the divider's own AC deck, not kept) |
 | charge of one active pulse at fast_hot | 5.81 pC | 5.7 pC | the pump loses about 2% to parasitics, not the 3% the plan assumed |
-| clock driver edge to plate at slow_cold | 4.10 ns | 4 ns | see above |
+| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 2.97 ns at slow_cold in regulation |
+| run time of `.ci/run` | 48 minutes on 8 cores | 30 minutes | each whole-circuit run takes 15 to 25 minutes at the tolerances above |
