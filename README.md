@@ -48,7 +48,7 @@ The whole-circuit decks also print the figures that the design review asks for. 
 | dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.33 ns | 0.52 ns | 0.22 ns | 0.24 ns |
 | CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 1.79 ns | 2.97 ns | 1.27 ns | 1.30 ns |
 
-In the same run the switches bench gives 216 uA of capacity at 3.0 V and 40 MHz with VOUT held, and 4.96 uA in the standby range at 4 MHz, both at slow_cold. The returned charge and the junction charge exceed their 2% budgets and are open items of the design notes.
+In the same run the switches bench gives 216 uA of capacity at 3.0 V and 40 MHz with VOUT held, and 4.96 uA in the standby range at 4 MHz, both at slow_cold. The returned charge and the junction charge exceed their 2% budgets and are open items of the design notes. In the active deck VOUT overshoots to about 3.14 V after start-up and still falls by about 25 mV/us through the measurement window at typical, because the divider's mid-band ratio lags its DC ratio, so the start-up times above are measured against a mean that has not settled yet (see the design notes).
 
 Only `signoff` gives the sign-off verdict, and only SIGNOFF PASS is signed off.
 

@@ -65,6 +65,7 @@ These misses stand after the first whole-circuit run on the schematic. The figur
 | substrate PNP collector charge | 1.9 to 3.3% in the active range, up to 4.4% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
 | driver outputs beyond their rails | up to 149 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
 | divider ratio in mid band | 0.1909 near 316 kHz | 0.2 | rhigh body capacitance of the upper units (the divider's own AC deck, not kept) |
+| output still settling in the active window | VOUT overshoots to 3.14 V at 1 us and still falls about 25 mV/us through the 2.25 to 3.25 us window at typical | a settled final mean | the mid-band divider error decays over microseconds; start-up is measured against the window's mean, so the true start-up to the final value is longer than the 0.65 to 1.15 us printed, and the window or the divider compensation needs to change |
 | charge of one active pulse at fast_hot | 5.81 pC | 5.7 pC | the pump loses about 2% to parasitics, not the 3% the plan assumed |
 | clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 2.97 ns at slow_cold in regulation |
 | run time of `.ci/run` | 48 minutes on 8 cores | 30 minutes | each whole-circuit run takes 15 to 25 minutes at the tolerances above |
