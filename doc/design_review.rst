@@ -41,7 +41,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - The device-voltage budget allowed 3.6 V on hv devices and VDD on switch gates, both wrong.
      - minor
      - Budget restated as the kit's 3.3 V rating with L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
-     - active deck prints the largest VGS, VGD and VDS of the hv and lv devices through start-up, disable and restart.
+     - active, standby and droop decks print the largest VGS, VGD and VDS of the hv devices through start-up, disable and restart, and how far the low-voltage driver outputs pass their rails.
    * - F7
      - Pulse charge was quoted at nominal MIM capacitance.
      - minor
