@@ -3,8 +3,8 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
-    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma startup 1}
-    standby {file standby.dat period 250e-9 from 5e-6 count 24 current_scale 1e6 current idd_ua startup 0}
+    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1}
+    standby {file standby.dat period 250e-9 from 5e-6 count 24 current_scale 1e6 current idd_ua settles 0}
 }
 
 set name [lindex $argv 0]
@@ -41,7 +41,7 @@ if {[catch {
     set mean [measure::average $time $vout $from $period $count]
     set ripple [measure::ripple $time $vout $from $to]
     # the standby deck starts in the active range, so its start-up is not a standby figure
-    if {$startup} {
+    if {$settles} {
         set startup [measure::settling $time $vout $start $period $from $to 0.02]
     }
     set supply [measure::average $time $idd $from $period $count]
@@ -54,7 +54,7 @@ if {[catch {
 
 puts [format "vout_v = %.5g" $mean]
 puts [format "ripple_mv = %.5g" [expr {$ripple * 1e3}]]
-if {[dict get $run startup]} {
+if {$settles} {
     puts [format "startup_us = %.5g" [expr {$startup * 1e6}]]
 }
 puts [format "%s = %.5g" $current [expr {$supply * $current_scale}]]
