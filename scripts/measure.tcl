@@ -1,5 +1,5 @@
 namespace eval measure {
-    namespace export read_table ripple cycle_means settling average efficiency worst
+    namespace export read_table value_at lowest ripple cycle_means drift settled settling average efficiency worst
 }
 
 # ngspice wrdata with wr_singlescale and wr_vecnames: one line of vector names, then one row of numbers
@@ -136,6 +136,33 @@ proc measure::Mean {time values from to} {
     return [expr {$area / ($to - $from)}]
 }
 
+proc measure::value_at {time values t} {
+    Check $time $values
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        error "measure: time $t is outside the run \[[lindex $time 0], [lindex $time end]\]"
+    }
+    return [Value $time $values $t]
+}
+
+# lowest value in a window and its time
+proc measure::lowest {time values from to} {
+    Check $time $values
+    CheckSpan $time $from $to
+    set low [Value $time $values $from]
+    set when $from
+    foreach t $time v $values {
+        if {$t > $from && $t < $to && $v < $low} {
+            set low $v
+            set when $t
+        }
+    }
+    if {[Value $time $values $to] < $low} {
+        set low [Value $time $values $to]
+        set when $to
+    }
+    return [list $low $when]
+}
+
 proc measure::ripple {time values from to} {
     Check $time $values
     CheckSpan $time $from $to
@@ -174,11 +201,62 @@ proc measure::cycle_means {time values start period} {
     return $means
 }
 
+# change across the window of a straight line fitted to the means of the whole periods in it,
+# which a limit cycle of many periods leaves near zero and a decaying response does not
+proc measure::drift {time values start period from to} {
+    Check $time $values
+    CheckSpan $time $from $to
+    if {$period <= 0} {
+        error "measure: period $period is not positive"
+    }
+    set first [expr {int(ceil(($from - $start) / $period - 1e-9))}]
+    set last [expr {int(floor(($to - $start) / $period + 1e-9))}]
+    if {$last - $first < 4} {
+        error "measure: window \[$from, $to\] holds fewer than four whole periods"
+    }
+    set begin [expr {$start + $first * $period}]
+    set means [cycle_means $time $values $begin $period]
+    set means [lrange $means 0 [expr {$last - $first - 1}]]
+    set count [llength $means]
+    if {$count != $last - $first} {
+        error "measure: run ends before the window's last period"
+    }
+    set centre [expr {($count - 1) / 2.0}]
+    set sum 0.0
+    foreach mean $means {
+        set sum [expr {$sum + $mean}]
+    }
+    set average [expr {$sum / $count}]
+    set covariance 0.0
+    set variance 0.0
+    set k 0
+    foreach mean $means {
+        set covariance [expr {$covariance + ($k - $centre) * ($mean - $average)}]
+        set variance [expr {$variance + ($k - $centre) ** 2}]
+        incr k
+    }
+    return [expr {$covariance / $variance * $count}]
+}
+
+# fails when the window's cycle means drift by more than a tenth of the settling band
+proc measure::settled {time values start period from to tolerance} {
+    if {$tolerance <= 0} {
+        error "measure: tolerance $tolerance is not positive"
+    }
+    set limit [expr {0.1 * $tolerance * abs([Mean $time $values $from $to])}]
+    set change [drift $time $values $start $period $from $to]
+    if {abs($change) > $limit} {
+        error [format "measure: cycle means drift by %.4g across \[%g, %g\], more than %.4g" $change $from $to $limit]
+    }
+    return $change
+}
+
 proc measure::settling {time values start period final_from final_to tolerance} {
     Check $time $values
     if {$tolerance <= 0} {
         error "measure: tolerance $tolerance is not positive"
     }
+    settled $time $values $start $period $final_from $final_to $tolerance
     set final [Mean $time $values $final_from $final_to]
     set band [expr {$tolerance * abs($final)}]
     set means [cycle_means $time $values $start $period]

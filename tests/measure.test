@@ -167,10 +167,59 @@ test settling-5 {a disable after the final window is not read} -body {
     format %.3f [measure::settling $grid $values 0 0.5 20 30 0.02]
 } -result 4.000
 
+# cycle means of 0.81, 1.19, 1.19 and 0.81 fit a flat line, so the final window is settled and
+# every cycle is outside the 2% band
 test settling-4 {never settles} -body {
     set grid [uneven_grid 0 10 0.01]
-    measure::settling $grid [sample $grid {1 + 0.1 * $t}] 0 0.5 8 10 0.02
+    set values [sample $grid {1 + 0.3 * cos(3.141592653589793 * ($t - 1))}]
+    measure::settling $grid $values 0 0.5 8 10 0.02
 } -returnCodes error -match glob -result {*never settles*}
+
+test settling-6 {a final window that still drifts} -body {
+    set grid [uneven_grid 0 30 0.004]
+    set values [sample $grid {3 * (1 - exp(-$t)) - 0.01 * $t}]
+    measure::settling $grid $values 0 0.5 20 30 0.02
+} -returnCodes error -match glob -result {*drift*}
+
+# drift
+
+# 25 mV/us over a window of 40 periods of 25 ns, with a ripple of zero mean in each period
+test drift-1 {falling ramp with ripple} -body {
+    set grid [uneven_grid 2 3.5 0.0005]
+    set values [sample $grid {3.13 - 0.025 * $t + 0.03 * sin(2 * 3.141592653589793 * $t / 0.025)}]
+    format %.5f [measure::drift $grid $values 0.1 0.025 2.25 3.25]
+} -result -0.02500
+
+test drift-2 {rising ramp keeps its sign} -body {
+    set grid [uneven_grid 2 3.5 0.0005]
+    set values [sample $grid {2.9 + 0.05 * $t}]
+    format %.5f [measure::drift $grid $values 0.1 0.025 2.25 3.25]
+} -result 0.05000
+
+# a pulse every 2.5 periods, as pulse skipping gives, has unequal cycle means and no trend; the
+# fit leaves 3.5 mV of the pattern over 40 periods
+test drift-3 {limit cycle} -body {
+    set grid [uneven_grid 2 3.5 0.0005]
+    set values [sample $grid {3.0 + 0.06 * (0.5 - fmod($t, 0.0625) / 0.0625)}]
+    expr {abs([measure::drift $grid $values 0.1 0.025 2.25 3.25]) < 0.004}
+} -result 1
+
+test drift-4 {too few periods} -body {
+    set grid [uneven_grid 0 1 0.001]
+    measure::drift $grid [sample $grid {$t}] 0 0.25 0 0.9
+} -returnCodes error -match glob -result {*fewer than four*}
+
+test settled-1 {the output of the first circuit, 3.07 V falling 25 mV/us} -body {
+    set grid [uneven_grid 2 3.5 0.0005]
+    set values [sample $grid {3.13 - 0.025 * $t + 0.03 * sin(2 * 3.141592653589793 * $t / 0.025)}]
+    measure::settled $grid $values 0.1 0.025 2.25 3.25 0.02
+} -returnCodes error -match glob -result {*drift by -0.025*more than 0.006*}
+
+test settled-2 {a limit cycle passes} -body {
+    set grid [uneven_grid 2 3.5 0.0005]
+    set values [sample $grid {3.0 + 0.06 * (0.5 - fmod($t, 0.0625) / 0.0625)}]
+    expr {abs([measure::settled $grid $values 0.1 0.025 2.25 3.25 0.02]) < 0.006}
+} -result 1
 
 # average
 
@@ -228,3 +277,68 @@ test worst-4 {unknown direction} -body {
 } -returnCodes error -match glob -result {*'largest' is not max, min or abs}
 
 cleanupTests
+
+# value_at and lowest
+
+test value_at-1 {between points} -body {
+    format %.3f [measure::value_at {0 1 3} {0 2 4} 2]
+} -result 3.000
+
+test value_at-2 {outside the run} -body {
+    measure::value_at {0 1 3} {0 2 4} 3.5
+} -returnCodes error -match glob -result {*outside the run*}
+
+test lowest-1 {deeper dip second, then first} -body {
+    set grid [uneven_grid 0 10 0.01]
+    set late [measure::lowest $grid [sample $grid {3 - 0.05 * exp(-(($t - 2) ** 2)) - 0.08 * exp(-(($t - 6) ** 2))}] 1 9]
+    set early [measure::lowest $grid [sample $grid {3 - 0.08 * exp(-(($t - 2) ** 2)) - 0.05 * exp(-(($t - 6) ** 2))}] 1 9]
+    list [format %.3f [lindex $late 0]] [expr {round([lindex $late 1])}] [format %.3f [lindex $early 0]] [expr {round([lindex $early 1])}]
+} -result {2.920 6 2.920 2}
+
+# droop run on a written waveform: a standby mean of 3.0 V with a ripple of zero mean, a 60 mV dip
+# 200 ns after a switch at 14 us, and recovery within the last 250 ns
+
+proc droop_case {name segb above recovered} {
+    set rows {}
+    for {set k 0} {$k <= 15000} {incr k} {
+        set t [expr {$k * 1e-9}]
+        set v [expr {3.0 + 0.005 * sin(2 * 3.141592653589793 * $t / 250e-9)}]
+        if {$t > 14e-6} {
+            set v [expr {3.0 - 0.06 * exp(-((($t - 14.2e-6) / 100e-9) ** 2)) - (1 - $recovered) * 0.2 * ($t - 14e-6) / 1e-6}]
+        }
+        set en [expr {$t < 250e-9 ? 0 : 1.2}]
+        lappend rows [list $t $v $en $segb $above 1.2]
+    }
+    return [write_case $name "time v(vout) v(en) v(xdut.segb) v(xdut.xctrl.above_seen) v(vdd)" $rows]
+}
+
+proc measure_run {name folder} {
+    set script [file join $::here .. scripts measure_run.tcl]
+    set folder [file dirname $folder]
+    if {[catch {exec tclsh $script $name $folder 2>@1} output]} {
+        return "failed: $output"
+    }
+    return $output
+}
+
+test droop-1 {dip against the settled standby mean} -body {
+    set path [droop_case droop.dat 0 1.2 1]
+    set output [measure_run droop $path]
+    regexp {droop_mv = (\S+)} $output -> droop
+    regexp {lowest_after_ns = (\S+)} $output -> when
+    list [format %.1f $droop] [expr {round($when)}]
+} -result {60.0 200}
+
+test droop-2 {segment B still running} -body {
+    measure_run droop [droop_case droop.dat 1.2 1.2 1]
+} -match glob -result {failed: *segment B is not parked*}
+
+test droop-3 {no decision above} -body {
+    measure_run droop [droop_case droop.dat 0 0 1]
+} -match glob -result {failed: *no decision above*}
+
+test droop-4 {output still falling at the end} -body {
+    measure_run droop [droop_case droop.dat 0 1.2 0]
+} -match glob -result {failed: *lowest VOUT falls in the last*}
+
+file delete [file join $cases droop.dat]
