@@ -1,10 +1,11 @@
-# usage: tclsh scripts/measure_run.tcl active|standby ?folder?
+# usage: tclsh scripts/measure_run.tcl active|standby|droop ?folder?
 source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
     active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1}
     standby {file standby.dat period 250e-9 from 5e-6 count 24 current_scale 1e6 current idd_ua settles 0}
+    droop   {file droop.dat   period 250e-9 from 11e-6 count 12 active_period 25e-9 recovery 10}
 }
 
 set name [lindex $argv 0]
@@ -16,44 +17,97 @@ set folder [lindex [concat [lrange $argv 1 end] [expr {[info exists env(SIGNOFF_
 set run [dict get $runs $name]
 dict with run {}
 
-if {[catch {
-    set table [measure::read_table [file join $folder $file]]
+# first crossing of half the enable swing
+proc enable_edge {time enable} {
+    set high [tcl::mathfunc::max {*}$enable]
+    foreach t $time v $enable {
+        if {$v > $high / 2} {
+            return $t
+        }
+    }
+    error "the enable input never rose"
+}
+
+proc regulation {table period from count settles} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
     set idd [dict get $table idd]
     set iout [dict get $table iout]
-    set enable [dict get $table v(en)]
+    set start [enable_edge $time [dict get $table v(en)]]
     set to [expr {$from + $count * $period}]
 
-    # enable edge: first crossing of half the enable swing
-    set high [tcl::mathfunc::max {*}$enable]
-    set start ""
-    foreach t $time v $enable {
-        if {$v > $high / 2} {
-            set start $t
-            break
-        }
-    }
-    if {$start eq ""} {
-        error "the enable input never rose"
-    }
-
-    set mean [measure::average $time $vout $from $period $count]
-    set ripple [measure::ripple $time $vout $from $to]
+    set figures [dict create]
+    dict set figures mean [measure::average $time $vout $from $period $count]
+    dict set figures ripple [measure::ripple $time $vout $from $to]
+    dict set figures drift [measure::settled $time $vout $start $period $from $to 0.02]
     # the standby deck starts in the active range, so its start-up is not a standby figure
     if {$settles} {
-        set startup [measure::settling $time $vout $start $period $from $to 0.02]
+        dict set figures startup [measure::settling $time $vout $start $period $from $to 0.02]
     }
-    set supply [measure::average $time $idd $from $period $count]
+    dict set figures supply [measure::average $time $idd $from $period $count]
     set vdd [measure::average $time [dict get $table v(vdd)] $from $period $count]
-    set efficiency [measure::efficiency $time $vout $iout [lrepeat [llength $time] $vdd] $idd $from $period $count]
+    dict set figures efficiency [measure::efficiency $time $vout $iout [lrepeat [llength $time] $vdd] $idd $from $period $count]
+    return $figures
+}
+
+# the switch comes at the end of the standby window, from a settled mean with segment B parked after
+# a first decision above, and the active loop must bring VOUT back into the band of that mean
+proc droop {table period from count active_period recovery} {
+    set time [dict get $table time]
+    set vout [dict get $table v(vout)]
+    set start [enable_edge $time [dict get $table v(en)]]
+    set switch [expr {$from + $count * $period}]
+    set half [expr {[measure::average $time [dict get $table v(vdd)] $from $period $count] / 2}]
+
+    if {[measure::value_at $time [dict get $table v(xdut.xctrl.above_seen)] $switch] < $half} {
+        error "no decision above before the switch"
+    }
+    if {[measure::value_at $time [dict get $table v(xdut.segb)] $switch] > $half} {
+        error "segment B is not parked at the switch"
+    }
+    set figures [dict create]
+    dict set figures drift [measure::settled $time $vout $start $period $from $switch 0.02]
+    set mean [measure::average $time $vout $from $period $count]
+    dict set figures mean $mean
+
+    set end [lindex $time end]
+    lassign [measure::lowest $time $vout $switch $end] lowest when
+    set settled_from [expr {$end - $recovery * $active_period}]
+    if {$when >= $settled_from} {
+        error "the lowest VOUT falls in the last $recovery periods of the run"
+    }
+    set recovered [measure::average $time $vout $settled_from $active_period $recovery]
+    if {abs($recovered - $mean) > 0.02 * $mean} {
+        error [format "VOUT has not recovered: %.4g V over the last %d periods against %.4g V" $recovered $recovery $mean]
+    }
+    dict set figures droop [expr {$mean - $lowest}]
+    dict set figures lowest_at [expr {$when - $switch}]
+    return $figures
+}
+
+if {[catch {
+    set table [measure::read_table [file join $folder $file]]
+    if {$name eq "droop"} {
+        set figures [droop $table $period $from $count $active_period $recovery]
+    } else {
+        set figures [regulation $table $period $from $count $settles]
+    }
 } message]} {
     puts stderr "measure_run $name: $message"
     exit 1
 }
 
+dict with figures {}
+if {$name eq "droop"} {
+    puts [format "standby_mean_v = %.5g" $mean]
+    puts [format "drift_mv = %.4g" [expr {$drift * 1e3}]]
+    puts [format "droop_mv = %.5g" [expr {$droop * 1e3}]]
+    puts [format "lowest_after_ns = %.4g" [expr {$lowest_at * 1e9}]]
+    exit 0
+}
 puts [format "vout_v = %.5g" $mean]
 puts [format "ripple_mv = %.5g" [expr {$ripple * 1e3}]]
+puts [format "drift_mv = %.4g" [expr {$drift * 1e3}]]
 if {$settles} {
     puts [format "startup_us = %.5g" [expr {$startup * 1e6}]]
 }
