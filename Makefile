@@ -1,6 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := pump_unit clock_driver comparator divider discharge
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -10,6 +11,7 @@ RANGE ?= act
 CORNER ?= tt
 TEMP ?= 25
 VDD ?=
+JOBS ?= 4
 
 .PHONY: all netlist sim test unit signoff mc layout pex model datasheet clean
 
@@ -32,10 +34,20 @@ unit:
 
 test: netlist unit signoff
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-mc layout pex model datasheet:
+mc: netlist
+	tclsh scripts/mc.tcl $(JOBS)
+
+layout: build/layout/pump_array.gds
+
+build/layout/pump_array.gds: layout/pump_array.tcl layout/pump_unit.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_array.tcl </dev/null >build/layout/pump_array.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for pump_array; see build/layout/pump_array.log"; exit 1; }
+
+pex model datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

@@ -7,7 +7,6 @@ E {}
 T {input pair, in the isolated p-well tub (body on IN)} 120 -520 0 0 0.3 0.3 {}
 T {output pair, in the n-well on OUT} 720 -520 0 0 0.3 0.3 {}
 T {flying and boost capacitors, MIM bottom plate (Metal5) on the drive} 120 -110 0 0 0.3 0.3 {}
-T {estimated wire loads} 120 150 0 0 0.3 0.3 {}
 T {W from the Ron and Cgg fit at slow_cold:
 1.43 kOhm at k*VDD, 20.5 fF of gate;
 L 0.6u since the gate sees up to 1.8 V} 240 -470 0 0 0.16 0.16 {}
@@ -26,21 +25,13 @@ T {1.8 pF, 1.93 kOhm a stage
 at 40 MHz with 4 units (cap bcs)} 215 -60 0 0 0.16 0.16 {}
 T {same as A} 415 -60 0 0 0.16 0.16 {}
 T {0.45 pF: k = 0.935 against
-28 fF of gate at cap bcs} 615 -60 0 0 0.16 0.16 {}
+28 fF of gate at cap bcs;
+as tall as the flying capacitor} 615 -60 0 0 0.16 0.16 {}
 T {same as A} 815 -60 0 0 0.16 0.16 {}
 T {0.8 pF: k = 0.933 against
-52 fF of gate at cap bcs} 1015 -60 0 0 0.16 0.16 {}
+52 fF of gate at cap bcs;
+as tall as the flying capacitor} 1015 -60 0 0 0.16 0.16 {}
 T {same as A} 1215 -60 0 0 0.16 0.16 {}
-T {estimate} 215 220 0 0 0.16 0.16 {}
-T {estimate} 365 220 0 0 0.16 0.16 {}
-T {estimate} 515 220 0 0 0.16 0.16 {}
-T {estimate} 665 220 0 0 0.16 0.16 {}
-T {estimate} 815 220 0 0 0.16 0.16 {}
-T {estimate} 965 220 0 0 0.16 0.16 {}
-T {estimate} 1115 220 0 0 0.16 0.16 {}
-T {estimate} 1265 220 0 0 0.16 0.16 {}
-T {estimate} 1415 220 0 0 0.16 0.16 {}
-T {estimate} 1565 220 0 0 0.16 0.16 {}
 C {iopin.sym} -200 -500 0 0 {name=p1 lab=IN}
 C {iopin.sym} -200 -460 0 0 {name=p2 lab=OUT}
 C {iopin.sym} -200 -420 0 0 {name=p3 lab=A}
@@ -52,6 +43,11 @@ C {ipin.sym} -200 -220 0 0 {name=p8 lab=PH2}
 C {ipin.sym} -200 -180 0 0 {name=p9 lab=PH1N}
 C {ipin.sym} -200 -140 0 0 {name=p10 lab=PH2N}
 C {iopin.sym} -200 -100 0 0 {name=p11 lab=VSS}
+C {iopin.sym} -200 -60 0 0 {name=p12 lab=GNA}
+C {iopin.sym} -200 -20 0 0 {name=p13 lab=GNB}
+C {iopin.sym} -200 20 0 0 {name=p14 lab=GPA}
+C {iopin.sym} -200 60 0 0 {name=p15 lab=GPB}
+T {boosted gates as pins, so that the benches probe them by the array's own net names} -180 90 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=MNA
 l=0.6u
 w=10u
@@ -168,8 +164,8 @@ C {lab_pin.sym} 400 -30 0 0 {name=l35 sig_type=std_logic lab=B}
 C {lab_pin.sym} 400 30 0 0 {name=l36 sig_type=std_logic lab=PLB}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CBNA
 model=cap_cmim
-w=17.32e-6
-l=17.32e-6
+w=8.65e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
@@ -177,8 +173,8 @@ C {lab_pin.sym} 600 -30 0 0 {name=l37 sig_type=std_logic lab=GNA}
 C {lab_pin.sym} 600 30 0 0 {name=l38 sig_type=std_logic lab=PH1}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CBNB
 model=cap_cmim
-w=17.32e-6
-l=17.32e-6
+w=8.65e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
@@ -186,8 +182,8 @@ C {lab_pin.sym} 800 -30 0 0 {name=l39 sig_type=std_logic lab=GNB}
 C {lab_pin.sym} 800 30 0 0 {name=l40 sig_type=std_logic lab=PH2}
 C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CBPA
 model=cap_cmim
-w=23.09e-6
-l=23.09e-6
+w=15.385e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
@@ -195,40 +191,10 @@ C {lab_pin.sym} 1000 -30 0 0 {name=l41 sig_type=std_logic lab=GPA}
 C {lab_pin.sym} 1000 30 0 0 {name=l42 sig_type=std_logic lab=PH2N}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CBPB
 model=cap_cmim
-w=23.09e-6
-l=23.09e-6
+w=15.385e-6
+l=34.64e-6
 m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 1200 -30 0 0 {name=l43 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 1200 30 0 0 {name=l44 sig_type=std_logic lab=PH1N}
-C {sg13g2_pr/cap_cpara.sym} 200 250 0 0 {name=CWA model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 200 220 0 0 {name=l45 sig_type=std_logic lab=A}
-C {lab_pin.sym} 200 280 0 0 {name=l46 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 350 250 0 0 {name=CWB model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 350 220 0 0 {name=l47 sig_type=std_logic lab=B}
-C {lab_pin.sym} 350 280 0 0 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 250 0 0 {name=CWPLA model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 500 220 0 0 {name=l49 sig_type=std_logic lab=PLA}
-C {lab_pin.sym} 500 280 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 650 250 0 0 {name=CWPLB model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 650 220 0 0 {name=l51 sig_type=std_logic lab=PLB}
-C {lab_pin.sym} 650 280 0 0 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 250 0 0 {name=CWGNA model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 220 0 0 {name=l53 sig_type=std_logic lab=GNA}
-C {lab_pin.sym} 800 280 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 950 250 0 0 {name=CWGNB model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 950 220 0 0 {name=l55 sig_type=std_logic lab=GNB}
-C {lab_pin.sym} 950 280 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1100 250 0 0 {name=CWGPA model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1100 220 0 0 {name=l57 sig_type=std_logic lab=GPA}
-C {lab_pin.sym} 1100 280 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1250 250 0 0 {name=CWGPB model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1250 220 0 0 {name=l59 sig_type=std_logic lab=GPB}
-C {lab_pin.sym} 1250 280 0 0 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 250 0 0 {name=CWIN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 220 0 0 {name=l61 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1400 280 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1550 250 0 0 {name=CWOUT model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1550 220 0 0 {name=l63 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1550 280 0 0 {name=l64 sig_type=std_logic lab=VSS}

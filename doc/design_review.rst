@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1. The last column names the bench or run that covers the finding, or says that it is not built yet.
+The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1, and the review of the first whole circuit added cases R1 to R9. The last column names the bench or run that covers the finding, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,48 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - serious
      - The twelve-unit array is drawn as one cell without isolbox or pnpMPA, with its flying nodes as pins, and a SPICE wrapper adds those devices around its extraction. The active and droop decks then run on the wrapped extraction and the extracted comparator. The probe in the design notes confirmed that Magic gives the tub its own net and no junction.
      - not built yet (the core is not drawn); listed in the pending list.
+   * - R1
+     - The divider's mid-band ratio was 4.5% below its DC ratio, so VOUT overshot to 3.14 V and still fell about 25 mV/us through the active window, and the start-up to 2% of the final mean was 4.10 us at slow_cold.
+     - serious
+     - The divider's MIM network divides by five on its own and swamps the rhigh body capacitance. ``measure::settled`` fails a window whose cycle means drift by more than a tenth of the 2% band, and the start-up is read against that settled window.
+     - divider_ac bench (``ratio_error_pct``, project row at every corner); ``drift_mv`` of the active, standby and droop runs, which fail when unsettled; unit tests ``drift-1`` to ``drift-4``, ``settled-1`` (the first circuit's drift, which must fail), ``settled-2`` and ``settling-6``.
+   * - R2
+     - Each whole-circuit run took 15 to 40 minutes and CI 48 to 54 minutes before any extracted run.
+     - serious
+     - CI is counted in rounds of eight whole-circuit runs, each deck holds only what its figures need, and ``make sim`` shows its progress.
+     - run-time table of the design notes, from the CI run.
+   * - R3
+     - The droop deck did not check that it started from regulated standby, and read its lowest point on the active loop's drift.
+     - moderate
+     - The switch comes at 14 us. The droop run fails unless segment B is parked and a decision above was seen at the switch, the standby window is settled, and VOUT is back within 2% of the standby mean before the run ends.
+     - droop bench through ``measure_run.tcl droop``; unit tests ``droop-1`` to ``droop-4``.
+   * - R4
+     - ``junction_forward_mv`` took the stage input over the stage output, which is no junction since the tub ring moved to the p-well.
+     - minor
+     - The figure keeps only the true junctions (a flying node over the n-well at the stage output, the stage input over a flying node).
+     - ``junction_forward_mv`` of the active, standby and droop decks.
+   * - R5
+     - The restart began from 2.55 V, so F11's state (VOUT and the stage-3 input near 0.7 V, gates parked) was never reached.
+     - serious
+     - While EN is low the active bench sinks 2 mA, so VOUT is below 0.7 V at the restart, and the deck fails if it is not.
+     - active deck at every corner (``restart_vout_v``, ``restart_stage_in_v`` and the device voltages through the restart).
+   * - R6
+     - Device probes (``@n...[vth]`` and ``[ids]``) do not survive the flat extraction.
+     - serious
+     - Thresholds come from reference switches biased through copies of the pump's nodes, and the returned charge from a 0 V source in series with the array's output pin.
+     - switches bench; ``returned_pct`` of the whole-circuit decks.
+   * - R7
+     - A circuit fault patched into a drawn block's schematic alone is caught only by LVS, and one that the model refits does not move its start-up error.
+     - serious
+     - Circuit faults patch an undrawn block's schematic, or a drawn block's schematic and layout script together.
+     - not built yet (planted faults).
+   * - R8
+     - The efficiency equation was called a lower bound on the efficiency in regulation, which it is not.
+     - minor
+     - The datasheet shows the equation beside the simulated efficiency with each loss that it leaves out.
+     - not built yet (datasheet).
+   * - R9
+     - The standby supply is 27.3 uA at fast_hot against 13.3 uA at typical.
+     - minor
+     - The standby bench prints the supply at every corner, and the README gives it in its table.
+     - standby bench (``idd_ua`` at every corner).

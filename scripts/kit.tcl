@@ -1,37 +1,76 @@
 namespace eval kit {
+    variable project [file normalize [file join [file dirname [info script]] ..]]
     variable root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     variable models [file join $root ihp-sg13g2 libs.tech ngspice models]
     variable osdi [file join $root ihp-sg13g2 libs.tech ngspice osdi]
 }
 
-# model header of one corner
-proc kit::header {process temp vdd} {
+# model header of one corner; a seed selects the kit's mismatch models with that seed
+proc kit::header {process temp vdd {seed ""}} {
     variable models
     if {$process ni {tt ss ff}} {
         error "corner '$process' is not one of tt, ss, ff"
     }
     set passive [dict get {tt typ ss wcs ff bcs} $process]
     set capacitor [dict get {tt typ ss bcs ff wcs} $process]
+    set suffix [expr {$seed eq "" ? "" : "_mismatch"}]
     set lines {}
-    lappend lines ".lib $models/cornerMOSlv.lib mos_$process"
-    lappend lines ".lib $models/cornerMOShv.lib mos_$process"
-    lappend lines ".lib $models/cornerRES.lib res_$passive"
-    lappend lines ".lib $models/cornerCAP.lib cap_$capacitor"
-    lappend lines ".lib $models/cornerHBT.lib hbt_$passive"
+    lappend lines ".lib $models/cornerMOSlv.lib mos_$process$suffix"
+    lappend lines ".lib $models/cornerMOShv.lib mos_$process$suffix"
+    lappend lines ".lib $models/cornerRES.lib res_$passive$suffix"
+    lappend lines ".lib $models/cornerCAP.lib cap_$capacitor$suffix"
+    lappend lines ".lib $models/cornerHBT.lib hbt_$passive$suffix"
     lappend lines ".lib $models/cornerDIO.lib dio_$process"
     lappend lines ".include $models/sg13g2_bondpad.lib"
     variable root
     lappend lines ".include [file join $root ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]"
-    lappend lines ".option method=gear reltol=1e-4 vntol=1e-5 abstol=1e-11 gmin=1e-11 rshunt=1e12"
+    lappend lines ".option [options]"
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
     lappend lines ".temp $temp"
     lappend lines ".param vdd=$vdd"
     return [join $lines \n]
 }
 
-# ngspice start-up file for a run folder
-proc kit::spiceinit {folder project} {
+# simulator options of the sign-off configuration, so that the project's own runs match it
+proc kit::options {} {
+    variable project
+    set channel [open [file join $project signoff tollgatepump.toml]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^options\s*=\s*"([^"]+)"} $text -> options]} {
+        error "no simulator options in signoff/tollgatepump.toml"
+    }
+    return $options
+}
+
+# a bench as a run deck: its title, the corner's header, its lines, and the corner's supply last,
+# which wins over the bench's own default
+proc kit::deck {bench header vdd path} {
+    set channel [open $bench]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [list [lindex $lines 0] $header]
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] ne ".end"} {
+            lappend deck $line
+        }
+    }
+    lappend deck ".param vdd=$vdd" ".end"
+    set channel [open $path w]
+    puts $channel [join $deck \n]
+    close $channel
+    return $lines
+}
+
+# ngspice start-up file for a run folder; a run that shows its progress keeps the reference values
+proc kit::spiceinit {folder project {progress 0}} {
     variable osdi
-    set lines {"set num_threads=1" "set ng_nomodcheck" "set norefvalue" "set numdgt=10"}
+    set lines {"set num_threads=1" "set ng_nomodcheck" "set numdgt=10"}
+    if {!$progress} {
+        lappend lines "set norefvalue"
+    }
     foreach file [lsort [glob -directory $osdi *.osdi]] {
         lappend lines "osdi $file"
     }
@@ -41,12 +80,16 @@ proc kit::spiceinit {folder project} {
     close $channel
 }
 
-# run one deck in its folder
-proc kit::ngspice {folder deck} {
+# run one deck in its folder; with a stop time, a line every minute tells how far the run has come
+proc kit::ngspice {folder deck {stop ""}} {
     set log [file join $folder run.log]
     set ::env(SPICE_USERINIT_DIR) $folder
     set ::env(PDK) ihp-sg13g2
-    set status [catch {exec -ignorestderr ngspice -b $deck >$log 2>@1} message]
+    if {$stop eq ""} {
+        set status [catch {exec -ignorestderr ngspice -b $deck >$log 2>@1} message]
+    } else {
+        set status [Follow $deck $log $stop]
+    }
     set channel [open $log]
     set text [read $channel]
     close $channel
@@ -54,4 +97,37 @@ proc kit::ngspice {folder deck} {
         error "ngspice failed on $deck; see $log"
     }
     return $text
+}
+
+# ngspice prints its reference values only outside batch mode, so the deck runs interactively with
+# no input, and those values are kept out of the log
+proc kit::Follow {deck log stop} {
+    set output [open $log w]
+    set pipe [open [list | ngspice $deck </dev/null 2>@1] r]
+    fconfigure $pipe -translation binary
+    set begin [clock seconds]
+    set shown $begin
+    set rest ""
+    while {![eof $pipe]} {
+        set pieces [split "$rest[read $pipe 256]" "\r\n"]
+        set rest [lindex $pieces end]
+        foreach piece [lrange $pieces 0 end-1] {
+            if {[regexp {^\s*Reference value\s*:\s*(\S+)} $piece -> reached]} {
+                set now [clock seconds]
+                if {$now - $shown >= 60} {
+                    set shown $now
+                    puts [format "  %.3g us of %.3g us simulated after %.1f minutes" \
+                        [expr {$reached * 1e6}] [expr {$stop * 1e6}] [expr {($now - $begin) / 60.0}]]
+                    flush stdout
+                }
+            } elseif {$piece ne ""} {
+                puts $output $piece
+            }
+        }
+    }
+    if {$rest ne ""} {
+        puts $output $rest
+    }
+    close $output
+    return [catch {close $pipe}]
 }

@@ -29,25 +29,20 @@ set name [dict get $decks $range]
 set folder [file join $project build sim ${name}_${process}_${temp}_$vdd]
 file delete -force $folder
 file mkdir $folder
-kit::spiceinit $folder $project
+kit::spiceinit $folder $project 1
 
-# deck: title, corner header, the bench, then the supply, which wins over the bench's default
-set channel [open [file join $project tb $name.sp]]
-set lines [split [read $channel] \n]
-close $channel
-set deck [list [lindex $lines 0] [kit::header $process $temp $vdd]]
-foreach line [lrange $lines 1 end] {
-    if {[string trim $line] ne ".end"} {
-        lappend deck $line
-    }
+set lines [kit::deck [file join $project tb $name.sp] [kit::header $process $temp $vdd] $vdd [file join $folder $name.sp]]
+
+# stop time from the deck's tran line, for the progress lines
+if {![regexp -line {^tran\s+\S+\s+(\S+)} [join $lines \n] -> stop]} {
+    fail "no tran line in tb/$name.sp"
 }
-lappend deck ".param vdd=$vdd" ".end"
-set channel [open [file join $folder $name.sp] w]
-puts $channel [join $deck \n]
-close $channel
+set stop [string map {u e-6 n e-9} $stop]
 
+puts "make sim: running tb/$name.sp in $folder"
+flush stdout
 cd $folder
-if {[catch {kit::ngspice $folder [file join $folder $name.sp]} message]} {
+if {[catch {kit::ngspice $folder [file join $folder $name.sp] $stop} message]} {
     fail $message
 }
 set ::env(SIGNOFF_DIR) $folder

@@ -1,4 +1,4 @@
-tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disable and restart
+tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disable to a discharged output and restart
 
 .param vdd=1.2
 .param period=25n
@@ -7,8 +7,10 @@ tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disabl
 .param t_disable=3.25u
 .param t_restart=3.6u
 .param t_stop=4.1u
+.param idrain=2m
 
 .include spice/tollgatepump.spice
+.include spice/pump_array.spice
 .include build/netlist/pump_unit.spice
 .include build/netlist/clock_driver.spice
 .include build/netlist/comparator.spice
@@ -29,9 +31,12 @@ vreference reference_source 0 0.6
 rreference reference_source vref 10k
 
 * load: 100 pF of mim and a sink that stops at 0 V
+* while EN is low the sink rises to 2 mA, so that VOUT and the stage-3 input are discharged below
+* 0.7 V within 0.35 us; the discharge NMOS and 100 uA alone would take about 2.5 us
 xcload vout 0 cap_cmim w=258.2u l=258.2u
 vsense vout load 0
-bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
+vload_level level 0 pwl(0 {iload} {t_disable} {iload} {t_disable+1n} {idrain} {t_restart} {idrain} {t_restart+1n} {iload})
+bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 
 .include tb/probes.inc
 
@@ -43,6 +48,14 @@ let iout = i(vsense)
 set wr_singlescale
 set wr_vecnames
 wrdata active.dat v(vout) idd iout v(vdd) v(en)
+
+* the restart must start from a discharged output
+meas tran restart_vout_v find v(vout) at=3.6u
+meas tran restart_stage_in_v find v(xdut.xpump.n2) at=3.6u
+if restart_vout_v >= 0.7
+  echo "error: VOUT is still above 0.7 V when EN rises again"
+  quit 1
+end
 
 * stress figures over the regulation window
 let window_from = 2.25u

@@ -2,10 +2,11 @@ tollgatepump droop, enable in the standby range, then range, clock and load to a
 
 .param vdd=1.2
 .param t_enable=250n
-.param t_switch=11u
-.param t_stop=12u
+.param t_switch=14u
+.param t_stop=15u
 
 .include spice/tollgatepump.spice
+.include spice/pump_array.spice
 .include build/netlist/pump_unit.spice
 .include build/netlist/clock_driver.spice
 .include build/netlist/comparator.spice
@@ -16,8 +17,8 @@ xdut vdd 0 vout en range clk vref tollgatepump
 
 * supply and inputs through source impedances
 vdd vdd 0 pwl(0 0 50n {vdd})
-* 4 MHz for 44 periods, whose last falling edge is at t_switch, then 40 MHz; the sources add in series
-vclock_slow clock_slow 0 pulse(0 {vdd} 125n 0.5n 0.5n 124.5n 250n 44)
+* 4 MHz for 56 periods, whose last falling edge is at t_switch, then 40 MHz; the sources add in series
+vclock_slow clock_slow 0 pulse(0 {vdd} 125n 0.5n 0.5n 124.5n 250n 56)
 vclock_fast clock_source clock_slow pulse(0 {vdd} {t_switch+12.5n} 0.5n 0.5n 12n 25n)
 rclock clock_source clk 200
 venable enable_source 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
@@ -34,17 +35,17 @@ vload_level level 0 pwl(0 2u {t_switch} 2u {t_switch+1n} 100u)
 bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 
 .include tb/probes.inc
+.save v(xdut.segb) v(xdut.xctrl.above_seen)
 
 .control
-tran 1n 12u 0 2n uic
-meas tran standby_mean avg v(vout) from=9.5u to=11u
-meas tran lowest min v(vout) from=11u to=12u
-let droop_mv = 1000*(standby_mean - lowest)
-print droop_mv
+tran 1n 15u 0 2n uic
+set wr_singlescale
+set wr_vecnames
+wrdata droop.dat v(vout) v(en) v(xdut.segb) v(xdut.xctrl.above_seen) v(vdd)
 
 * stress figures over the first active microsecond
-let window_from = 11u
-let window_to = 12u
+let window_from = 14u
+let window_to = 15u
 .include tb/stress.inc
 .endc
 

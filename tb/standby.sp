@@ -7,6 +7,7 @@ tollgatepump standby range, 4 MHz, 100 pF and 2 uA, entered from the active rang
 .param t_sleep=1.5u
 
 .include spice/tollgatepump.spice
+.include spice/pump_array.spice
 .include build/netlist/pump_unit.spice
 .include build/netlist/clock_driver.spice
 .include build/netlist/comparator.spice

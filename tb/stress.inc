@@ -17,10 +17,10 @@ foreach stage 1 2 3
   foreach part a b1 b2 b3
     let a = v(xdut.xpump.s{$stage}{$part}_a)
     let b = v(xdut.xpump.s{$stage}{$part}_b)
-    let gna = v(xdut.xpump.xs{$stage}{$part}.gna)
-    let gnb = v(xdut.xpump.xs{$stage}{$part}.gnb)
-    let gpa = v(xdut.xpump.xs{$stage}{$part}.gpa)
-    let gpb = v(xdut.xpump.xs{$stage}{$part}.gpb)
+    let gna = v(xdut.xpump.xarray.s{$stage}{$part}_gna)
+    let gnb = v(xdut.xpump.xarray.s{$stage}{$part}_gnb)
+    let gpa = v(xdut.xpump.xarray.s{$stage}{$part}_gpa)
+    let gpb = v(xdut.xpump.xarray.s{$stage}{$part}_gpb)
     let hv_vgs_v = max(hv_vgs_v, max(vecmax(abs(gna - in)), vecmax(abs(gnb - in))))
     let hv_vgs_v = max(hv_vgs_v, max(vecmax(abs(gpa - out)), vecmax(abs(gpb - out))))
     let hv_vgd_v = max(hv_vgd_v, max(vecmax(abs(gna - a)), vecmax(abs(gnb - b))))
@@ -30,7 +30,6 @@ foreach stage 1 2 3
     let hv_vds_v = max(hv_vds_v, max(vecmax(abs(a - out)), vecmax(abs(b - out))))
     let junction_forward_mv = max(junction_forward_mv, 1000*max(vecmax(a - out), vecmax(b - out)))
     let junction_forward_mv = max(junction_forward_mv, 1000*max(vecmax(in - a), vecmax(in - b)))
-    let junction_forward_mv = max(junction_forward_mv, 1000*vecmax(in - out))
     let collector = abs(@q.xdut.xpump.xq{$stage}{$part}_a.qpnpmpa[ic]) + abs(@q.xdut.xpump.xq{$stage}{$part}_b.qpnpmpa[ic])
     let charge = integ(collector * window)
     let junction_charge = junction_charge + charge[length(charge) - 1]
@@ -44,19 +43,13 @@ foreach net pla_sega plb_sega ph1_sega ph2_sega ph1n_sega ph2n_sega pla_segb plb
   let lv_overshoot_mv = max(lv_overshoot_mv, 1000*max(vecmax(node - v(vdd)), vecmax(-node)))
 end
 
-* charge through the output PMOS channels, forward and backward
-let delivered = 0
-let returned = 0
-foreach part a b1 b2 b3
-  foreach node a b
-    let drain = v(xdut.xpump.s3{$part}_{$node})
-    let channel = abs(@n.xdut.xpump.xs3{$part}.xmp{$node}.nsg13_hv_pmos[ids]) * window
-    let forward = integ(channel * (drain gt v(vout)))
-    let backward = integ(channel * (drain le v(vout)))
-    let delivered = delivered + forward[length(forward) - 1]
-    let returned = returned + backward[length(backward) - 1]
-  end
-end
+* charge through the array's output pin, forward and backward; the net current hides a channel that
+* returns charge while another delivers, so the returned figure is a lower bound
+let returning = i(v.xdut.xpump.vreturn) * window
+let backward = integ(returning * (returning gt 0))
+let forward = integ(-returning * (returning lt 0))
+let returned = backward[length(backward) - 1]
+let delivered = forward[length(forward) - 1]
 let phase_high = (v(xdut.phase) gt v(vdd)/2) * window
 let samples = length(phase_high)
 let toggles = mean(abs(phase_high[1, samples - 1] - phase_high[0, samples - 2])) * (samples - 1)

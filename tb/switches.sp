@@ -5,6 +5,7 @@ pump switches at the end of a transfer, and pump capacity
 
 .include build/netlist/pump_unit.spice
 .include spice/pump.spice
+.include spice/pump_array.spice
 .include build/netlist/clock_driver.spice
 
 vsupply vdd 0 pwl(0 0 20n {vdd})
@@ -25,6 +26,7 @@ rsegment segment_source segb 1k
 xclock vdd 0 clk en phase segb ckp ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb clock_driver
 
 xpump vdd vout 0 ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb pump
+.include tb/references.inc
 
 
 .control
@@ -32,17 +34,18 @@ set num_threads=1
 
 * Overdrive of a switch is its VGS (from the lower channel terminal for the NMOS, the higher for
 * the PMOS) less the PSP model's own threshold vth at that device's bias (its VSB and VDS), read
-* through the @ probe 50 ps before its drive is 15% of VDD off the rail, at the first such edge after 850 ns, once the stages have pumped up from rest. A constant-current
-* threshold (100 nA*W/L at 50 mV, zero VSB, slow_cold) lies 6 mV (NMOS) and 43 mV (PMOS) above vth.
+* from a reference device of the same size biased at the switch's own node voltages, 50 ps before
+* its drive is 15% of VDD off the rail, at the first such edge after 850 ns, once the stages have
+* pumped up from rest. A constant-current threshold (100 nA*W/L at 50 mV, zero VSB, slow_cold) lies 6 mV (NMOS) and 43 mV (PMOS) above vth.
 set stages = ( 1 2 3 )
 set units = ( a b1 b2 b3 )
 save i(vhold)
 foreach s $stages
   foreach u $units
     save v(xpump.s{$s}{$u}_a) v(xpump.s{$s}{$u}_b)
-    save v(xpump.xs{$s}{$u}.gna) v(xpump.xs{$s}{$u}.gnb) v(xpump.xs{$s}{$u}.gpa) v(xpump.xs{$s}{$u}.gpb)
-    save @n.xpump.xs{$s}{$u}.xmna.nsg13_hv_nmos[vth] @n.xpump.xs{$s}{$u}.xmnb.nsg13_hv_nmos[vth]
-    save @n.xpump.xs{$s}{$u}.xmpa.nsg13_hv_pmos[vth] @n.xpump.xs{$s}{$u}.xmpb.nsg13_hv_pmos[vth]
+    save v(xpump.xarray.s{$s}{$u}_gna) v(xpump.xarray.s{$s}{$u}_gnb) v(xpump.xarray.s{$s}{$u}_gpa) v(xpump.xarray.s{$s}{$u}_gpb)
+    save @n.xref_{$s}{$u}_na.nsg13_hv_nmos[vth] @n.xref_{$s}{$u}_nb.nsg13_hv_nmos[vth]
+    save @n.xref_{$s}{$u}_pa.nsg13_hv_pmos[vth] @n.xref_{$s}{$u}_pb.nsg13_hv_pmos[vth]
   end
 end
 save v(vdd) v(xpump.n1) v(xpump.n2) v(vout) v(ph1a) v(ph2a) v(ph1b) v(ph2b) v(ph1na) v(ph2na) v(ph1nb) v(ph2nb)
@@ -96,10 +99,10 @@ foreach vheld 2.85 3.15
       foreach u $units
         let na = v(xpump.s{$s}{$u}_a)
         let nb = v(xpump.s{$s}{$u}_b)
-        let ov_na = v(xpump.xs{$s}{$u}.gna) - (na + vin - abs(na - vin))/2 - @n.xpump.xs{$s}{$u}.xmna.nsg13_hv_nmos[vth]
-        let ov_nb = v(xpump.xs{$s}{$u}.gnb) - (nb + vin - abs(nb - vin))/2 - @n.xpump.xs{$s}{$u}.xmnb.nsg13_hv_nmos[vth]
-        let ov_pa = (na + vout_stage + abs(na - vout_stage))/2 - v(xpump.xs{$s}{$u}.gpa) - @n.xpump.xs{$s}{$u}.xmpa.nsg13_hv_pmos[vth]
-        let ov_pb = (nb + vout_stage + abs(nb - vout_stage))/2 - v(xpump.xs{$s}{$u}.gpb) - @n.xpump.xs{$s}{$u}.xmpb.nsg13_hv_pmos[vth]
+        let ov_na = v(xpump.xarray.s{$s}{$u}_gna) - (na + vin - abs(na - vin))/2 - @n.xref_{$s}{$u}_na.nsg13_hv_nmos[vth]
+        let ov_nb = v(xpump.xarray.s{$s}{$u}_gnb) - (nb + vin - abs(nb - vin))/2 - @n.xref_{$s}{$u}_nb.nsg13_hv_nmos[vth]
+        let ov_pa = (na + vout_stage + abs(na - vout_stage))/2 - v(xpump.xarray.s{$s}{$u}_gpa) - @n.xref_{$s}{$u}_pa.nsg13_hv_pmos[vth]
+        let ov_pb = (nb + vout_stage + abs(nb - vout_stage))/2 - v(xpump.xarray.s{$s}{$u}_gpb) - @n.xref_{$s}{$u}_pb.nsg13_hv_pmos[vth]
         let m_na = -1
         let m_nb = -1
         let m_pa = -1
