@@ -27,7 +27,10 @@ build/netlist/%.spice: cells/%.sch
 	sed -i -e 's/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 
 sim: netlist
-	tclsh scripts/sim.tcl $(RANGE) $(CORNER) $(TEMP) $(VDD)
+	tclsh scripts/sim.tcl sim $(RANGE) $(CORNER) $(TEMP) $(VDD)
+
+pex: netlist layout
+	tclsh scripts/sim.tcl pex $(RANGE) $(CORNER) $(TEMP) $(VDD)
 
 unit:
 	tclsh tests/all.tcl
@@ -40,14 +43,22 @@ signoff: netlist layout
 mc: netlist
 	tclsh scripts/mc.tcl $(JOBS)
 
-layout: build/layout/pump_array.gds
+layout: build/layout/pump_array.gds build/layout/comparator.gds
 
+# magic carries on after a script error, so the old GDS goes first and must be written again
 build/layout/pump_array.gds: layout/pump_array.tcl layout/pump_unit.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_array.tcl </dev/null >build/layout/pump_array.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for pump_array; see build/layout/pump_array.log"; exit 1; }
 
-pex model datasheet:
+build/layout/comparator.gds: layout/comparator.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null >build/layout/comparator.log 2>&1
+	@test -s $@ || { echo "magic wrote no GDS for comparator; see build/layout/comparator.log"; exit 1; }
+
+model datasheet:
 	@echo "make $@: not built yet"; exit 1
 
 clean:

@@ -47,14 +47,15 @@ proc kit::options {} {
 
 # a bench as a run deck: its title, the corner's header, its lines, and the corner's supply last,
 # which wins over the bench's own default
-proc kit::deck {bench header vdd path} {
+# which, with a map of include lines, takes the extracted cells in place of their schematics
+proc kit::deck {bench header vdd path {includes {}}} {
     set channel [open $bench]
     set lines [split [read $channel] \n]
     close $channel
     set deck [list [lindex $lines 0] $header]
     foreach line [lrange $lines 1 end] {
         if {[string trim $line] ne ".end"} {
-            lappend deck $line
+            lappend deck [string map $includes $line]
         }
     }
     lappend deck ".param vdd=$vdd" ".end"

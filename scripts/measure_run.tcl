@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] measure.tcl]
 # windows of each deck, in seconds
 set runs {
     active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1}
-    standby {file standby.dat period 250e-9 from 5e-6 count 24 current_scale 1e6 current idd_ua settles 0}
-    droop   {file droop.dat   period 250e-9 from 11e-6 count 12 active_period 25e-9 recovery 10}
+    standby {file standby.dat period 250e-9 from 5e-6 count 32 current_scale 1e6 current idd_ua settles 0}
+    droop   {file droop.dat   period 250e-9 from 10e-6 count 16 active_period 25e-9 recovery 10}
 }
 
 set name [lindex $argv 0]

@@ -37,7 +37,7 @@ bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 .include tb/probes.inc
 
 .control
-tran 1n 11.1u 0 2n uic
+tran 1n 13.1u 0 2n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
@@ -46,7 +46,7 @@ wrdata standby.dat v(vout) idd iout v(vdd) v(en)
 
 * stress figures over the regulation window
 let window_from = 5u
-let window_to = 11u
+let window_to = 13u
 .include tb/stress.inc
 .endc
 
