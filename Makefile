@@ -13,7 +13,7 @@ TEMP ?= 25
 VDD ?=
 JOBS ?= 4
 
-.PHONY: all netlist sim test unit signoff mc layout pex model datasheet clean
+.PHONY: all netlist sim test unit signoff mc crossings layout pex model datasheet clean
 
 all: netlist
 
@@ -42,6 +42,9 @@ signoff: netlist layout
 
 mc: netlist
 	tclsh scripts/mc.tcl $(JOBS)
+
+crossings: netlist
+	tclsh scripts/crossings.tcl $(JOBS)
 
 layout: build/layout/pump_array.gds build/layout/comparator.gds
 

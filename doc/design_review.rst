@@ -35,7 +35,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
    * - F5
      - Kickback and the comparator's gate load move TAP against VREF.
      - minor
-     - The comparator's gate and the rhigh body capacitance are counted in the bottom compensation capacitor, and VREF carries a matching capacitance.
+     - The comparator's gate and the rhigh body capacitance are counted in the bottom compensation capacitor, VREF carries a matching capacitance, and devices of half the input pair's width couple p to VREF and q to TAP, so a swing of either node kicks both inputs alike.
      - comparator bench (trip read at TAP against VREF behind its source resistance, ``kickback_mv``).
    * - F6
      - The device-voltage budget allowed 3.6 V on hv devices and VDD on switch gates, both wrong.
@@ -76,7 +76,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - Magic extracts neither the tub junctions (isolbox) nor the substrate PNP under the PMOS drains, so a drawn pump either fails LVS against a SPICE level that holds them or loses their charge once the extraction is simulated. The output rows could then pass without any extracted pump.
      - serious
      - The twelve-unit array is drawn as one cell without isolbox or pnpMPA, with its flying nodes as pins, and a SPICE wrapper adds those devices around its extraction. The active and droop decks then run on the wrapped extraction and the extracted comparator. The probe in the design notes confirmed that Magic gives the tub its own net and no junction.
-     - not built yet (the core is not drawn); listed in the pending list.
+     - ``signoff/pump_array.toml`` (DRC, LVS, extraction, area and capacity on the extraction). ``spice/pump.spice`` wraps the array, or its extraction in sign-off, with the isolbox and pnpMPA devices, and the active, standby, droop and switches benches run on it with the extracted comparator.
    * - R1
      - The divider's mid-band ratio was 4.5% below its DC ratio, so VOUT overshot to 3.14 V and still fell about 25 mV/us through the active window, and the start-up to 2% of the final mean was 4.10 us at slow_cold.
      - serious
@@ -111,7 +111,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - A circuit fault patched into a drawn block's schematic alone is caught only by LVS, and one that the model refits does not move its start-up error.
      - serious
      - Circuit faults patch an undrawn block's schematic, or a drawn block's schematic and layout script together.
-     - not built yet (planted faults).
+     - the divider fault patches the undrawn divider's schematic and fails ``divider_ratio_flat``; the layout fault patches the comparator's layout script and fails LVS. The fault that must move a model figure is not built yet.
    * - R8
      - The efficiency equation was called a lower bound on the efficiency in regulation, which it is not.
      - minor

@@ -5,14 +5,22 @@ namespace eval kit {
     variable osdi [file join $root ihp-sg13g2 libs.tech ngspice osdi]
 }
 
-# model header of one corner; a seed selects the kit's mismatch models with that seed
-proc kit::header {process temp vdd {seed ""}} {
+# model header of one corner; a seed selects the kit's mismatch models with that seed, and the
+# passives follow the transistors unless a crossing names their own corner (typ, wcs or bcs)
+proc kit::header {process temp vdd {seed ""} {passive ""} {capacitor ""}} {
     variable models
     if {$process ni {tt ss ff}} {
         error "corner '$process' is not one of tt, ss, ff"
     }
-    set passive [dict get {tt typ ss wcs ff bcs} $process]
-    set capacitor [dict get {tt typ ss bcs ff wcs} $process]
+    if {$passive eq ""} {
+        set passive [dict get {tt typ ss wcs ff bcs} $process]
+    }
+    if {$capacitor eq ""} {
+        set capacitor [dict get {tt typ ss bcs ff wcs} $process]
+    }
+    if {$passive ni {typ wcs bcs} || $capacitor ni {typ wcs bcs}} {
+        error "passive corners '$passive' and '$capacitor' are not typ, wcs or bcs"
+    }
     set suffix [expr {$seed eq "" ? "" : "_mismatch"}]
     set lines {}
     lappend lines ".lib $models/cornerMOSlv.lib mos_$process$suffix"

@@ -1,4 +1,4 @@
-divider current from a 3.15 V output, loaded by the strobing comparator
+divider current and ratio from a 3.15 V output, loaded by the strobing comparator
 .include build/netlist/comparator.spice
 .include build/netlist/divider.spice
 
@@ -31,7 +31,13 @@ xloadheld heldload held vdd 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save vsource#branch vout
+save vsource#branch vout tap
+
+* regulation point that the dc ratio gives with VREF at 0.6 V, against the nominal 3.0 V.
+* it is read at the operating point, because the kickback moves the mean of TAP in the transient.
+op
+let ratio_mv = 1000*(0.6*v(vout)/v(tap) - 3.0)
+set ratio_mv = "$&ratio_mv"
 
 * 20 strobe periods, mean over the last 10 whole periods
 tran 100p 255n
@@ -39,5 +45,6 @@ meas tran drawn avg vsource#branch from=130n to=255n
 meas tran level avg v(vout) from=130n to=255n
 let current_ua = -drawn*1e6
 echo "current_ua = $&current_ua"
+echo "ratio_mv = $ratio_mv"
 .endc
 .end

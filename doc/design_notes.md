@@ -42,9 +42,25 @@ xschem breaks a long `.subckt` line of its top cell into a commented continuatio
 
 The NAND latch that gives HELD was first driven straight from the StrongARM's internal nodes. Its input capacitance depends on its state, which gave about 2.3 mV of hysteresis, so the latch is now fed behind the output inverters. The kickback was first read against the inputs at t = 0, while TAP takes about 2.9 us to settle to its periodic level, which read 2.7 mV. Each input is now taken about its own mean over the strobe period.
 
-## Runt pulses from the comparator
+## Comparator output threshold
 
-Within about 1 mV of the trip point the losing StrongARM node dips to 0.53 to 0.6 V before the latch resolves, and the output inverters, whose threshold sat above mid-rail, passed runt pulses of 0.2 to 0.6 V on BELOW or ABOVE. A runt into the PHASE flip-flop's clock can toggle it or leave it metastable. The output inverters now have a 2 um pull-up and a weak 0.3/0.5 um pull-down, which puts their threshold near 0.3 V, so only the node that the latch pulls to ground switches an output. The comparator bench at typical gives 0.10 mV of offset without mismatch, 0.36 ns of decision time and 0.40 mV of kickback after the change (`signoff sim signoff/tollgatepump.toml comparator --corner typical --samples 0`).
+Within about 1 mV of the trip point the losing StrongARM node dips before the latch resolves, to 0.48 V at slow_cold and 0.53 to 0.61 V at the other corners on the extracted comparator. The first output inverters had a 2 um pull-up and a 0.3/0.5 um pull-down, which a DC sweep at typical puts at a threshold of 0.67 V, not the 0.3 V first intended, so they followed the dip. With 4/0.5 um latch NMOS the decision deck gave a 0.91 V pulse on the losing output at typical. The first stage is now a 0.5/0.3 um pull-up against a 2 um pull-down, with a threshold of 0.42 to 0.51 V over the four corners, followed by a minimum inverter and an output driver with a 2 um pull-up. The decision deck, rerun with 0.05 mV of input either side of the trip point on the extraction, gives at most 6 mV on the losing output at every corner.
+
+## Comparator offset
+
+The 30-sample mismatch set gave 3.46 mV. A bisection over single strobes at typical, with a 10 mV shift on the gate of one device of each pair, gave gains to the input of 0.29 for the 2/0.2 um latch NMOS, 0.075 for the 2/0.2 um latch PMOS and under 0.01 for the reset PMOS, so the latch NMOS gave 2.5 mV of a threshold-only estimate of 3.1 mV. The input pair is now 16/0.8 um (1.5 mV), the latch NMOS 4/0.5 um (1.1 mV) and the latch PMOS 4/0.3 um (gain 0.16, 0.4 mV). The mismatch set gives 2.24 mV on the schematic and 1.98 mV on the extraction at typical (`signoff sim` of the comparator bench with 30 samples).
+
+## Comparator kickback
+
+Once the outputs waited for the latch to resolve, the kickback read 1.7 to 2.1 mV over the mismatch set. As the latch regenerates, p rises by about 40 mV while the input pair is in triode, and the channel couples it to TAP. The earlier 0.4 to 0.7 mV had been read before x and y split. Devices of half the input pair's width, with drain and source on p and gate on VREF (and on q and TAP), make a swing of p kick both inputs alike. The comparator bench now gives 0.09 to 0.11 mV at the four corners on the schematic and the extraction. The devices double the input capacitance at TAP (41 fF in reset and 226 fF with the strobe high at typical, against 20 and 113 fF).
+
+## Comparator layout symmetry
+
+In the first layout, x and y ran on adjacent tracks, coupled by 22.5 fF, and the extraction gave no decision within the strobe for 1 mV. With the input pair in common centroid (ABBA), p lay on the outer fingers and its wiring came to as much as 3.2 fF above q's. The extracted trip point then sat 3.2 to 6.8 mV off as the routing changed, at about 3 mV per fF on p and q and about 3 mV per fF on x and y. The pairs are now interdigitated with the right half mirrored, so the mirror about the centre maps p onto q and x onto y. Each pair's columns, track lengths and shields are mirrored, and the taps and supply columns sit on both sides. The extraction carries 22.6 and 22.5 fF on x and y and 26.2 and 26.1 fF on p and q, and the comparator bench gives 0.24 to 0.39 mV of offset without mismatch. The estimated wire loads of 3 fF on x and y and 2 fF on p and q were far short of this. The extracted comparator decides in 1.82 ns for 1 mV at slow_cold, against 1.08 ns on the schematic, and draws 37.6 uA at 40 MHz at typical, against 24.6 uA (13.1 uA before the resizing).
+
+## Analog configurations of the drawn cells
+
+An analog configuration can't include the locked limits, which are of kind models (signoff stops with "kind is already set, to another value, by an included file"), so signoff/pump_array.toml and signoff/comparator.toml repeat the four corners. signoff also refuses an analog configuration whose only row is the area, because no binding row is then measured by a bench. The array's configuration therefore adds a capacity row on a 500 ns bench that drives the plates and phases from pulse sources through rsil resistors, since a bench that drove it from the clock driver's schematic was refused for a drawn block ("clock_driver has no layout yet"). It gives 213.0 uA at slow_cold on the extraction, against the plan's 165 uA.
 
 ## Switches bench sampling
 
@@ -53,6 +69,44 @@ The switches bench was first driven from pulse sources through rsil resistors, w
 ## Divider length
 
 The rhigh symbol's resistance formula is about 9.5% low against the kit's model, so the unit length (36.44 um in ten legs for 1.200 MOhm) was set from simulation.
+
+## Drawn pump array
+
+The unit is 128.15 um by 39.04 um, mirrored about its centre line. Its six MIM capacitors stand side by side at the flying capacitor's height of 34.64 um, so the boost capacitors are 8.65 um and 15.385 um wide, which keeps 0.45 pF and 0.8 pF with the perimeter term. The transistors sit under the boost capacitors. Each top plate reaches Metal4 through a Metal5 island in a hole of its own plate. The columns of the array are segments, so a column's bottom plates run as Metal5 strips through the three stages, and segment B's strips meet Metal4 buses below the array. The array covers 65,144 um2. The extraction gives the boosted gates 17 to 19 fF against the 2 to 3 fF estimated, and the flying nodes 24 to 26 fF against 10 fF. At slow_cold the switches bench on the wrapped extraction gave 302.9 mV of margin and 214.3 uA of capacity, against 306.5 mV and 218.0 uA on the schematic without wire loads. The isolbox of each tub is now 11.52 um by 17.6 um, its outer ring edge.
+
+## MIM generator limit
+
+Magic's cap_cmim generator clamps w and l to 30 um, so the layout script paints the MIM capacitors directly.
+
+## Vias over generated transistors
+
+Vias drawn over a generated transistor's contacts broke Magic's rule that contact layers may not partially overlap between cells. The transistors are flattened into the unit as they are placed, with the generator's vias and labels turned off. Magic's contact area is the cut area, so each via carries its own metal pads.
+
+## Divider compensation
+
+The first divider had 0.60 pF from VOUT to TAP and 2.35 pF from TAP to VSS. Its AC bench (`tb/divider_ac.sp`, comparator input in reset) gave a ratio 4.56% below the DC ratio at 340 kHz at typical. Each inner node of the ladder carries 35.3 fF of rhigh body capacitance to VSS (two unit ends in the kit model), which the pair at TAP does not see. Each inner node at ratio k (0.8, 0.6 and 0.4 for n1, n2 and n3) now has a MIM capacitor to VOUT of k/(1-k) times its body capacitance (143, 53.7 and 23.9 fF), which holds the node at its resistive ratio at every frequency. Cap bcs and wcs move these capacitors by 10% while the rhigh body does not move, so 10% of the mid-band error is left. The MIM divider at TAP (2.20 pF over four units) is large enough to dilute that rest and the 80 fF on TAP that is not MIM (rhigh body, comparator input and wire). The three node capacitors are 1.5% above k/(1-k) times the body capacitance, which balances the error between cap bcs and cap wcs. With the first comparator the bottom units were 2.186 pF and the worst error from 1 Hz to 40 MHz was 0.17% at each corner. The resized comparator doubled its input capacitance in reset (41 fF against 20 fF), which took the error to 0.28% at typical and 0.47% at slow_cold, so the bottom units are now 2.178 pF (38.055 um), which gives -0.21% at slow_cold, 0.19% and 0.20% at the fast corners and 0.015% at typical (`signoff sim` of the divider_ac bench), against 0.25%. VREF carries five units equal to CTOP (11.00 pF) against the 10.98 pF that TAP shows the comparator, and the comparator bench gives 0.074 mV of kickback at typical.
+
+The kit lumps the rhigh body capacitance at the two ends of each unit. With each unit split into ten rhigh pieces of the same total length, which spreads that capacitance along the unit, the same divider gives at most 0.20% (slow_cold, -0.199%), so the design does not depend on the lumping. That check ran on a scratch netlist and is not a bench.
+
+## Divider mismatch
+
+The kit's rhigh cards in the mismatch library carry sheet-resistance, width and length mismatch. The divider bench reads the DC ratio at the operating point with VOUT at 3.15 V and prints the regulation point that the ratio gives against 3.0 V (`ratio_mv`). The transient mean of TAP is not used, because the comparator's kick moves it by about 0.8 mV. Thirty samples at typical gave a sigma of 11.0 mV at VOUT with the first comparator's input (`signoff sim` of the divider bench with 30 samples). The project row `divider_mismatch` holds it to 15 mV, which equals the comparator's 3 mV stretch budget seen at VOUT, so that the two together stay within 64 mV at 3 sigma.
+
+## Settling check
+
+A mean, ripple or current read in a window holds only where the output has settled there, and the first circuit's active window still fell about 25 mV/us. `measure::settled` fits a straight line to the cycle means of the whole periods in a window and fails the run when the line moves by more than a tenth of the 2% band across the window (6 mV at 3.0 V). The start-up is measured only against a window that passes, and the active, standby and droop runs print the fitted change as `drift_mv`. A line fitted to a limit cycle keeps part of its pattern: a sawtooth of 60 mV with a pulse every 2.5 periods leaves 3.5 mV over 40 periods (unit test `drift-3`), so windows are kept at 40 active periods or more. The unit test `settled-1` feeds the first circuit's drift and must fail.
+
+## Restart from a discharged output
+
+The active deck held EN low for 350 ns, so it restarted from about 2.55 V and never reached the state of F11. While EN is low the bench now sinks 2 mA, which brings VOUT from 3.0 V to below 0.7 V within the same 350 ns, and the deck fails when VOUT is still above 0.7 V at the restart. The discharge NMOS and 100 uA alone would take about 2.5 us of simulated time. In `make sim RANGE=act CORNER=tt TEMP=25` the restart began with VOUT at 0.2 mV and the stage-3 input at 0.72 V, and the largest hv gate-to-source voltage through the run rose from 1.48 V to 2.60 V, within the 3.3 V rating.
+
+## Droop from regulated standby
+
+At slow_cold the standby start decides above for the first time after about 9 us, and the range switched at 11 us. The switch now comes at 14 us. The droop run (`measure_run.tcl droop`) fails unless segment B is parked and a decision above has been seen at the switch, the standby window from 10 to 14 us passes the settling check, and VOUT is back within 2% of the standby mean over the last ten active periods. `signoff sim` of the droop bench at slow_cold gave 17.1 mV of droop against a standby mean of 3.005 V, with a window drift of -1.6 mV, in 13.5 minutes.
+
+## Probes on nets
+
+The flat extraction renumbers devices, so `@n...[vth]` and `@n...[ids]` fail on the drawn array, and signoff does not rename a probe of a net inside a leaf cell of the array (`v(xpump.xarray.xs1a.gna)` gave "no such vector" on the extraction, where the net is `xs1a_gna`). The boosted gates are therefore pins of pump_unit, named by the array (S1A_GNA and so on), which gives them the same name on the schematic and on the extraction. The switches bench reads each threshold from a reference switch of the same size whose terminals are copies of the switch's own nodes, so the copies draw nothing from the pump. At slow_cold the margin read 302.4 mV both ways on the schematic. The returned charge is read through a 0 V source in series with the array's output pin. That current also carries the displacement charge of the output junctions and the charge that one PMOS returns while another delivers, so the figure differs from the first circuit's per-channel figure, which read 2.3 to 2.8%. `make sim RANGE=act CORNER=tt TEMP=25` gave 6.5% and `CORNER=ss TEMP=-40` 7.5%.
 
 ## Open items
 
@@ -64,7 +118,6 @@ These misses stand after the first whole-circuit run on the schematic. The figur
 | charge returned through the output PMOS channels | 2.3 to 2.8% in the active range | 2% | not yet traced to an edge; the active deck prints it at every corner |
 | substrate PNP collector charge | 1.9 to 3.3% in the active range, up to 4.4% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
 | driver outputs beyond their rails | up to 149 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
-| divider ratio in mid band | 0.1909 near 316 kHz | 0.2 | rhigh body capacitance of the upper units (the divider's own AC deck, not kept) |
 | output still settling in the active window | VOUT overshoots to 3.14 V at 1 us and still falls about 25 mV/us through the 2.25 to 3.25 us window at typical | a settled final mean | the mid-band divider error decays over microseconds; start-up is measured against the window's mean, so the true start-up to the final value is longer than the 0.65 to 1.15 us printed, and the window or the divider compensation needs to change |
 | charge of one active pulse at fast_hot | 5.81 pC | 5.7 pC | the pump loses about 2% to parasitics, not the 3% the plan assumed |
 | clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 2.97 ns at slow_cold in regulation |
