@@ -10,10 +10,10 @@ if {![string is integer -strict $jobs] || $jobs < 1} {
 # crossings that the specification's ranges allow outside the sign-off corners: name, MOS corner,
 # temperature, supply, resistors and capacitors
 set crossings {
-    slow_hot_low    ss 125 1.08 wcs bcs
-    fast_hot_low    ff 125 1.08 bcs wcs
-    fast_mos_slow_rc ff -40 1.32 wcs bcs
-    slow_mos_fast_rc ss -40 1.08 bcs wcs
+    slow_hot_low     {ss 125 1.08 wcs bcs}
+    fast_hot_low     {ff 125 1.08 bcs wcs}
+    fast_mos_slow_rc {ff -40 1.32 wcs bcs}
+    slow_mos_fast_rc {ss -40 1.08 bcs wcs}
 }
 
 # each block's shortest bench and the figures that it is held to

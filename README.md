@@ -57,19 +57,23 @@ Only `signoff` gives the sign-off verdict, and only SIGNOFF PASS is signed off.
 On a fresh machine with the tools below, from the project's root:
 
 ```
-make sim RANGE=act CORNER=tt TEMP=25
+make sim RANGE=act CORNER=ss TEMP=-40
 make test
 ```
 
-The first runs the whole macro in ngspice in the active range at the typical corner and prints the output mean, ripple, start-up time and supply current; on a clean clone it printed 3.0771 V, 60.449 mV, 0.825 us and 0.52972 mA, the same as the sign-off run, after 29 minutes on one core. The second runs the unit tests of the measurement code and then `signoff run` on every configuration in `signoff/`, which took 48 minutes on 8 cores.
+The first runs the whole macro on its schematic in ngspice in the active range at the slow corner and prints the output mean, ripple, start-up time and supply current, with a line a minute on how far the run has come. The second runs the unit tests of the measurement code, draws the core, and runs `signoff run` on every configuration in `signoff/`. Only `signoff` gives the sign-off verdict, and only SIGNOFF PASS is signed off.
 
 | Target | Action |
 |---|---|
 | `make netlist` | netlists the xschem leaf cells into `build/netlist/` |
-| `make sim RANGE=act\|stby CORNER=tt\|ss\|ff TEMP=<C> [VDD=<V>]` | runs the whole macro outside sign-off and prints vout_v, ripple_mv, startup_us and the supply current |
+| `make sim RANGE=act\|stby CORNER=tt\|ss\|ff TEMP=<C> [VDD=<V>]` | runs the whole macro on its schematic and prints vout_v, ripple_mv, startup_us and the supply current |
+| `make pex RANGE=... CORNER=... TEMP=... [VDD=...]` | runs the same bench on the schematic and, beside it, with the extracted pump array and comparator, and prints each figure of both |
+| `make layout` | draws the pump array and the comparator with Magic into `build/layout/` |
+| `make mc [JOBS=<n>]` | runs the 30 fixed-seed mismatch samples of the comparator and the divider at typical and prints the offset sigma, the divider's sigma at VOUT and the regulated VOUT at 3 sigma |
+| `make crossings [JOBS=<n>]` | runs each block's shortest bench at the crossings of the specification's ranges outside the sign-off corners |
 | `make unit` | runs the Tcl unit tests of the measurement code |
-| `make test` | `make unit`, then `signoff run` on each configuration |
-| `make mc`, `make layout`, `make pex`, `make model`, `make datasheet` | not built yet; each says so and exits non-zero |
+| `make test` | `make unit`, `make layout`, then `signoff run` on each configuration |
+| `make model`, `make datasheet` | not built yet; each says so and exits non-zero |
 
 `tclsh scripts/eta.tcl [tt|ss|ff] [temp] [vdd]` fits the switch on-resistance and parasitic capacitance of sg13_hv switches and prints the efficiency equation of the specification for the stage and width candidates.
 
@@ -89,16 +93,17 @@ READY is not built yet.
 
 ## Tools
 
-The project needs `signoff`, the sign-off command that judges every row of the specification, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models), xschem, Magic, GNU make and Tcl 8.6 with tcltest. `.ci/run` installs the tools that are missing from the machine's packages and runs `make test`.
+The project needs `signoff`, the sign-off command that judges every row of the specification, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models), xschem, Magic with the kit's technology files, GNU make and Tcl 8.6 with tcltest. `.ci/run` installs the tools that are missing from the machine's packages and runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: pump_unit, clock_driver, comparator, divider, discharge |
-| `spice/` | the SPICE levels above them: pump, ctrl (kit standard cells), tollgatepump |
+| `spice/` | the SPICE levels above them: pump_array (drawn), pump (the array with its tub and substrate junctions), ctrl (kit standard cells), tollgatepump |
+| `layout/` | Magic Tcl scripts of the drawn cells, pump_unit, pump_array and comparator |
 | `tb/` | ngspice benches |
-| `scripts/` | Tcl: measurement code, the `make sim` runner, the efficiency fit |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design notes and the design review table |
+| `scripts/` | Tcl: measurement code, the `make sim`, `make pex`, `make mc` and `make crossings` runners, the efficiency fit |
+| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations (the macro, and each drawn cell of kind analog), the locked limits and the pending list |
+| `doc/` | design notes, the design review table and pictures of the layouts |

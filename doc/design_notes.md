@@ -108,6 +108,23 @@ At slow_cold the standby start decides above for the first time after about 9 us
 
 The flat extraction renumbers devices, so `@n...[vth]` and `@n...[ids]` fail on the drawn array, and signoff does not rename a probe of a net inside a leaf cell of the array (`v(xpump.xarray.xs1a.gna)` gave "no such vector" on the extraction, where the net is `xs1a_gna`). The boosted gates are therefore pins of pump_unit, named by the array (S1A_GNA and so on), which gives them the same name on the schematic and on the extraction. The switches bench reads each threshold from a reference switch of the same size whose terminals are copies of the switch's own nodes, so the copies draw nothing from the pump. At slow_cold the margin read 302.4 mV both ways on the schematic. The returned charge is read through a 0 V source in series with the array's output pin. That current also carries the displacement charge of the output junctions and the charge that one PMOS returns while another delivers, so the figure differs from the first circuit's per-channel figure, which read 2.3 to 2.8%. `make sim RANGE=act CORNER=tt TEMP=25` gave 6.5% and `CORNER=ss TEMP=-40` 7.5%.
 
+## Crossings
+
+`make crossings JOBS=2` ran each block's shortest bench at four crossings of the specification's ranges outside the sign-off corners, on the schematics of every block. The comparator is drawn, and its extraction adds about 20 fF to TAP, which lowers the divider's fast ratio by about 0.07% against the schematic that these runs used.
+
+| Figure | slow, 125 C, 1.08 V, res wcs, cap bcs | fast, 125 C, 1.08 V, res bcs, cap wcs | fast, -40 C, 1.32 V, res wcs, cap bcs | slow, -40 C, 1.08 V, res bcs, cap wcs | Limit |
+|---|---|---|---|---|---|
+| comparator decision for 1 mV | 1.31 ns | 0.99 ns | 0.54 ns | 1.08 ns | 2 ns |
+| comparator offset without mismatch | 0.05 mV | 0.12 mV | 0.11 mV | 0.08 mV | |
+| comparator kickback | 0.12 mV | 0.12 mV | 0.13 mV | 0.08 mV | 1 mV |
+| divider current at 3.15 V | 0.53 uA | 0.89 uA | 0.37 uA | 0.61 uA | 1 uA |
+| divider ratio error, DC to 40 MHz | 0.11% | 0.26% | 0.12% | 0.27% | 0.25% |
+| clock driver dead time | 0.58 ns | 0.39 ns | 0.25 ns | 0.62 ns | 0.15 to 1 ns |
+| clock driver edge to plate, with the comparator's 2 ns | 4.12 ns | 3.44 ns | 2.92 ns | 4.21 ns | 4 ns |
+| pump array capacity at 3.0 V | 214 uA | 264 uA | 376 uA | 264 uA | 165 uA |
+
+The divider misses its 0.25% at the two crossings where cap wcs meets slow rhigh or the low supply, by 0.01 and 0.02% on the schematic comparator. The edge to plate of the clock driver's block bench, which adds the comparator's full 2 ns budget to the driver's own delay, misses its 4 ns at both slow crossings, as it did at slow_cold (4.10 ns). Both stay on the pending list.
+
 ## Open items
 
 These misses stand after the first whole-circuit run on the schematic. The figures come from the `signoff run` of `.ci/run` on the committed sources, except where a command is named.
