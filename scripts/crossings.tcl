@@ -27,60 +27,33 @@ set benches {
 }
 set project $kit::project
 
-proc start {bench crossing} {
-    global project crossings running
+puts "make crossings: [llength [dict keys $benches]] benches at [llength [dict keys $crossings]] crossings, $jobs at a time, in build/crossings"
+flush stdout
+set runs {}
+foreach crossing [dict keys $crossings] {
     lassign [dict get $crossings $crossing] process temp vdd passive capacitor
-    set folder [file join $project build crossings $crossing $bench]
-    file delete -force $folder
-    file mkdir $folder
-    kit::spiceinit $folder $project
     set header [kit::header $process $temp $vdd "" $passive $capacitor]
-    kit::deck [file join $project tb $bench.sp] $header $vdd [file join $folder run.sp]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set ::env(PDK) ihp-sg13g2
-    set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"] r]
-    fileevent $pipe readable [list finish $pipe $bench $crossing $folder]
-    incr running
-}
-
-proc finish {pipe bench crossing folder} {
-    global running results
-    read $pipe
-    if {![eof $pipe]} {
-        return
+    foreach bench [dict keys $benches] {
+        set folder [file join $project build crossings $crossing $bench]
+        file delete -force $folder
+        file mkdir $folder
+        kit::spiceinit $folder $project
+        kit::deck [file join $project tb $bench.sp] $header $vdd [file join $folder run.sp]
+        dict set runs $folder [list $crossing $bench]
     }
-    set status [catch {close $pipe}]
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    set failed [expr {$status || [regexp -line {^(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted} $text]}]
-    foreach {figure limit} [dict get $::benches $bench] {
-        if {!$failed && [regexp -line "^$figure = (\\S+)" $text -> value] && [string is double -strict $value]} {
+}
+set logs [kit::batch [dict keys $runs] $jobs]
+
+set results [dict create]
+dict for {folder run} $runs {
+    lassign $run crossing bench
+    foreach {figure limit} [dict get $benches $bench] {
+        if {[regexp -line "^$figure = (\\S+)" [dict get $logs $folder] -> value] && [string is double -strict $value]} {
             dict set results $crossing $bench $figure $value
         } else {
             dict set results $crossing $bench $figure "failed (see $folder/run.log)"
         }
     }
-    incr running -1
-    set ::done 1
-}
-
-set results [dict create]
-set running 0
-set queue {}
-foreach crossing [dict keys $crossings] {
-    foreach bench [dict keys $benches] {
-        lappend queue $bench $crossing
-    }
-}
-puts "make crossings: [llength [dict keys $benches]] benches at [llength [dict keys $crossings]] crossings, $jobs at a time, in build/crossings"
-flush stdout
-while {[llength $queue] > 0 || $running > 0} {
-    while {$running < $jobs && [llength $queue] > 0} {
-        set queue [lassign $queue bench crossing]
-        start $bench $crossing
-    }
-    vwait done
 }
 
 set misses 0

@@ -102,7 +102,7 @@ proc kit::ngspice {folder deck {stop ""}} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    if {$status || [regexp -line {^(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted} $text]} {
+    if {[failed $status $text]} {
         error "ngspice failed on $deck; see $log"
     }
     return $text
@@ -139,4 +139,42 @@ proc kit::Follow {deck log stop} {
     }
     close $output
     return [catch {close $pipe}]
+}
+
+proc kit::failed {status text} {
+    return [expr {$status || [regexp -line {^(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted} $text]}]
+}
+
+# runs the deck run.sp of each folder, jobs at a time, and returns each folder's log, or an empty
+# log for a run that failed
+proc kit::batch {folders jobs} {
+    variable batch
+    set batch [dict create running 0 logs {}]
+    set queue $folders
+    while {[llength $queue] > 0 || [dict get $batch running] > 0} {
+        while {[dict get $batch running] < $jobs && [llength $queue] > 0} {
+            set queue [lassign $queue folder]
+            set ::env(SPICE_USERINIT_DIR) $folder
+            set ::env(PDK) ihp-sg13g2
+            set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"] r]
+            fileevent $pipe readable [list kit::Finish $pipe $folder]
+            dict incr batch running
+        }
+        vwait kit::batch
+    }
+    return [dict get $batch logs]
+}
+
+proc kit::Finish {pipe folder} {
+    variable batch
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    set status [catch {close $pipe}]
+    set channel [open [file join $folder run.log]]
+    set text [read $channel]
+    close $channel
+    dict set batch logs $folder [expr {[failed $status $text] ? "" : $text}]
+    dict incr batch running -1
 }

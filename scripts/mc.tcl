@@ -13,41 +13,6 @@ set benches {comparator offset_mv divider ratio_mv}
 set project $kit::project
 set header_args {tt 25 1.2}
 
-proc start {bench seed} {
-    global project header_args running
-    set folder [file join $project build mc $bench sample_$seed]
-    file delete -force $folder
-    file mkdir $folder
-    kit::spiceinit $folder $project
-    kit::deck [file join $project tb $bench.sp] [kit::header {*}$header_args $seed] 1.2 [file join $folder run.sp]
-    set ::env(SPICE_USERINIT_DIR) $folder
-    set ::env(PDK) ihp-sg13g2
-    set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"] r]
-    fileevent $pipe readable [list finish $pipe $bench $seed $folder]
-    incr running
-}
-
-proc finish {pipe bench seed folder} {
-    global running results failures
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    set status [catch {close $pipe}]
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
-    set figure [dict get $::benches $bench]
-    if {$status || [regexp -line {^(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted} $text]
-        || ![regexp -line "^$figure = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-        lappend failures "$bench sample $seed (see $folder/run.log)"
-    } else {
-        dict lappend results $bench $value
-    }
-    incr running -1
-    set ::done 1
-}
-
 proc statistics {values} {
     set count [llength $values]
     set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
@@ -58,23 +23,32 @@ proc statistics {values} {
     return [list $mean [expr {sqrt($sum / ($count - 1))}]]
 }
 
-set results [dict create]
-set failures {}
-set running 0
-set queue {}
-foreach {bench figure} $benches {
-    for {set seed 1} {$seed <= $samples} {incr seed} {
-        lappend queue $bench $seed
-    }
-}
 puts "make mc: $samples samples of [join [dict keys $benches] { and }] at typical, $jobs at a time, in build/mc"
 flush stdout
-while {[llength $queue] > 0 || $running > 0} {
-    while {$running < $jobs && [llength $queue] > 0} {
-        set queue [lassign $queue bench seed]
-        start $bench $seed
+set runs {}
+set folders {}
+foreach {bench figure} $benches {
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set folder [file join $project build mc $bench sample_$seed]
+        file delete -force $folder
+        file mkdir $folder
+        kit::spiceinit $folder $project
+        kit::deck [file join $project tb $bench.sp] [kit::header {*}$header_args $seed] 1.2 [file join $folder run.sp]
+        lappend runs $bench $seed $folder
+        lappend folders $folder
     }
-    vwait done
+}
+set logs [kit::batch $folders $jobs]
+
+set results [dict create]
+set failures {}
+foreach {bench seed folder} $runs {
+    set figure [dict get $benches $bench]
+    if {![regexp -line "^$figure = (\\S+)" [dict get $logs $folder] -> value] || ![string is double -strict $value]} {
+        lappend failures "$bench sample $seed (see $folder/run.log)"
+    } else {
+        dict lappend results $bench $value
+    }
 }
 
 if {[llength $failures] > 0} {
