@@ -38,7 +38,7 @@ bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 .save v(xdut.segb) v(xdut.xctrl.above_seen)
 
 .control
-tran 1n 15u 0 10n uic
+tran 1n 15u 0 1n uic
 set wr_singlescale
 set wr_vecnames
 wrdata droop.dat v(vout) v(en) v(xdut.segb) v(xdut.xctrl.above_seen) v(vdd)

@@ -37,7 +37,7 @@ bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 .include tb/probes.inc
 
 .control
-tran 1n 13.1u 0 10n uic
+tran 1n 13.1u 0 1n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale

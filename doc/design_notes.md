@@ -108,6 +108,10 @@ At slow_cold the standby start decides above for the first time after about 9 us
 
 The flat extraction renumbers devices, so `@n...[vth]` and `@n...[ids]` fail on the drawn array, and signoff does not rename a probe of a net inside a leaf cell of the array (`v(xpump.xarray.xs1a.gna)` gave "no such vector" on the extraction, where the net is `xs1a_gna`). The boosted gates are therefore pins of pump_unit, named by the array (S1A_GNA and so on), which gives them the same name on the schematic and on the extraction. The switches bench reads each threshold from a reference switch of the same size whose terminals are copies of the switch's own nodes, so the copies draw nothing from the pump. At slow_cold the margin read 302.4 mV both ways on the schematic. The returned charge is read through a 0 V source in series with the array's output pin. That current also carries the displacement charge of the output junctions and the charge that one PMOS returns while another delivers, so the figure differs from the first circuit's per-channel figure, which read 2.3 to 2.8%. `make sim RANGE=act CORNER=tt TEMP=25` gave 6.5% and `CORNER=ss TEMP=-40` 7.5%.
 
+## Largest time step of the standby and droop decks
+
+With the largest step raised from 2 ns to 10 ns in the standby and droop decks, which had cut the 4 MHz part of a 3 us standby trial by 23%, the sign-off run stopped four of the eight standby and droop runs with "timestep too small" in the substrate diode of a stage-2 isolbox, 0.65 to 1.0 us after the start, while the pump charged the output. Both decks now take a largest step of 1 ns, as the active deck does.
+
 ## Crossings
 
 `make crossings JOBS=2` ran each block's shortest bench at four crossings of the specification's ranges outside the sign-off corners, on the schematics of every block. The comparator is drawn, and its extraction adds about 20 fF to TAP, which lowers the divider's fast ratio by about 0.07% against the schematic that these runs used.
