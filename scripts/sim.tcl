@@ -71,7 +71,7 @@ foreach {view includes} $views {
     if {!$last} {
         set ::env(SPICE_USERINIT_DIR) $folder
         set ::env(PDK) ihp-sg13g2
-        lappend background [exec sh -c "cd '$folder' && exec ngspice -b $name.sp >run.log 2>&1" &]
+        lappend background [open [list | sh -c "cd '$folder' && exec ngspice -b $name.sp >run.log 2>&1"] r]
         continue
     }
     if {![regexp -line {^tran\s+\S+\s+(\S+)} [join $lines \n] -> stop]} {
@@ -87,10 +87,8 @@ foreach {view includes} $views {
 }
 
 # wait for the runs in the background, whose logs are read for errors like the last one's
-foreach pid $background {
-    while {[file exists /proc/$pid]} {
-        after 5000
-    }
+foreach pipe $background {
+    catch {close $pipe}
 }
 
 set results {}
