@@ -16,41 +16,43 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in the `signoff run signoff/tollgatepump.toml` that `.ci/run` made on the committed sources, as written to `build/signoff/tollgatepump/spec/values.csv`. It ended SIGNOFF OPEN with 11 of 17 specification items met and the six model, logic and flow rows open. The output rows of the specification are to be met on the extracted layout, so each of them stays open in `signoff/pending` (`extracted_rows`) until the core is drawn. Rows with one figure are set at one corner by the specification.
+The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
-| Row | Limit | typical | slow_cold | fast_cold | fast_hot |
-|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.077 V | 3.099 V | 3.071 V | 3.06 V |
-| ripple | at most 100 mV | 60.45 mV | 53.12 mV | 69.89 mV | 67.26 mV |
-| startup | at most 4 us | 0.825 us | 1.15 us | 0.65 us | 1.15 us |
-| droop | at most 150 mV | 23.53 mV | 23.32 mV | 14.59 mV | 11.44 mV |
-| supply_active | at most 1.0 mA | 0.5297 mA |  |  |  |
-| supply_standby | at most 25 uA | 13.31 uA |  |  |  |
-| comparator_offset | sigma at most 5 mV | 3.457 mV |  |  |  |
-| regulation_typical | 2.85 to 3.15 V | 3.077 V |  |  |  |
-| regulation_standby | 2.85 to 3.15 V | 3.014 V | 3.024 V | 3.015 V | 3.012 V |
-| divider_current | at most 1.0 uA | 0.525 uA | 0.363 uA | 0.6041 uA | 0.8835 uA |
-| switch_margin | at least 100 mV |  | 302.4 mV |  |  |
-| efficiency | at least 40% (stretch) | 48.41 % |  |  |  |
-| comparator_offset_stretch | sigma at most 3 mV (stretch) | 3.457 mV |  |  |  |
+Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 636d818 (`build/signoff/tollgatepump/spec/values.csv` and each run's log). It ended SIGNOFF OPEN with 13 of 19 specification items met and only the model, logic and flow rows open. Rows with one figure are set at one corner by the specification.
 
-The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck (`tb/active.sp`) printed them at each corner in the same run.
+| Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
+|---|---|---|---|---|---|---|
+| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 138 mV |
+| ripple | at most 100 mV | 41.6 mV | 32.0 mV | 54.8 mV | 53.7 mV | 45.2 mV |
+| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.9 us |
+| droop | at most 150 mV | 17.7 mV | 13.2 mV | 12.5 mV | 16.7 mV | 132 mV |
+| supply_active | at most 1.0 mA | 0.590 mA | | | | 0.41 mA |
+| supply_standby | at most 25 uA | 19.95 uA | | | | 5.0 uA |
+| comparator_offset | sigma at most 5 mV | 1.97 mV (30 samples) | | | | 3.03 mV |
+| regulation_typical | 2.85 to 3.15 V | 3.008 V | | | | 142 mV |
+| regulation_standby | 2.85 to 3.15 V | 3.000 V | 3.001 V | 2.999 V | 3.001 V | 149 mV |
+| divider_current | at most 1.0 uA | 0.525 uA | 0.366 uA | 0.604 uA | 0.887 uA | 0.113 uA |
+| switch_margin | at least 100 mV | | 302.9 mV | | | 203 mV |
+| efficiency (stretch) | at least 40% | 42.5% | | | | 2.5 points |
+| comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.97 mV | | | | 1.03 mV |
+| divider_ratio_flat (project) | at most 0.25% | 0.015% | 0.206% | 0.187% | 0.197% | 0.044% |
+| divider_mismatch (project) | sigma at most 15 mV | 11.0 mV (30 samples) | | | | 4.0 mV |
+
+The standby supply, which the specification holds at typical only, was 18.8 uA at slow_cold, 20.6 uA at fast_cold and 33.1 uA at fast_hot in the same run, over the plan's 20 uA at the fast corners. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 278 uA | 189 uA | 384 uA | 384 uA |
-| charge returned through the output PMOS channels (`returned_pct`) | at most 2% | 2.79% | 2.63% | 2.33% | 2.33% |
-| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.35% | 3.25% | 1.94% | 2.51% |
-| peak junction forward bias through start-up (`junction_forward_mv`) | | 1383 mV | 1218 mV | 1472 mV | 1484 mV |
-| largest hv VGD and VDS (`hv_vgd_v`, `hv_vds_v`) | 3.3 V | 3.14 V | 3.15 V | 3.14 V | 3.14 V |
-| largest hv VGS (`hv_vgs_v`) | 3.3 V | 1.48 V | 1.49 V | 1.65 V | 1.50 V |
-| driver outputs beyond their rails (`lv_overshoot_mv`) | | 88 mV | 138 mV | 89 mV | 68 mV |
-| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.33 ns | 0.52 ns | 0.22 ns | 0.24 ns |
-| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 1.79 ns | 2.97 ns | 1.27 ns | 1.30 ns |
+| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 276 uA | 184 uA | 377 uA | 376 uA |
+| charge returned through the array's output pin (`returned_pct`) | at most 2% | 5.73% | 6.93% | 4.59% | 4.66% |
+| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.08% | 2.71% | 1.66% | 2.08% |
+| largest hv VGS through start-up, disable and restart (`hv_vgs_v`) | 3.3 V | 2.35 V | 2.82 V | 2.54 V | 2.28 V |
+| largest hv VGD (`hv_vgd_v`) | 3.3 V | 3.12 V | 3.15 V | 3.20 V | 3.24 V |
+| VOUT and stage-3 input when EN rises again | below 0.7 V | 0.2 mV, 0.72 V | 0.1 mV, 0.82 V | 0.2 mV, 0.83 V | 0.6 mV, 0.57 V |
+| driver outputs beyond their rails (`lv_overshoot_mv`) | | 117 mV | 183 mV | 104 mV | 82 mV |
+| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.36 ns | 0.57 ns | 0.24 ns | 0.27 ns |
+| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 2.59 ns | 3.89 ns | 1.73 ns | 2.38 ns |
 
-In the same run the switches bench gives 216 uA of capacity at 3.0 V and 40 MHz with VOUT held, and 4.96 uA in the standby range at 4 MHz, both at slow_cold. The returned charge and the junction charge exceed their 2% budgets and are open items of the design notes. In the active deck VOUT overshoots to about 3.14 V after start-up and still falls by about 25 mV/us through the measurement window at typical, because the divider's mid-band ratio lags its DC ratio, so the start-up times above are measured against a mean that has not settled yet (see the design notes).
-
-Only `signoff` gives the sign-off verdict, and only SIGNOFF PASS is signed off.
+The returned charge is now read through a 0 V source at the array's output pin, so it carries the output junctions' displacement charge as well; it and the junction charge exceed their 2% budgets and stay open in `signoff/pending` and the design notes. `make mc` gave 2.24 mV of comparator offset sigma and 11.0 mV of divider sigma at VOUT on the schematic, so the regulated VOUT lies within 2.952 to 3.047 V at 3 sigma. `make pex RANGE=act CORNER=tt TEMP=25` gave 3.007 and 3.008 V, 44.4 and 41.6 mV, 0.8 us in both and 0.550 and 0.590 mA on the schematic and the extraction.
 
 ## Use
 

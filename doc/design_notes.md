@@ -94,7 +94,7 @@ The kit's rhigh cards in the mismatch library carry sheet-resistance, width and 
 
 ## Settling check
 
-A mean, ripple or current read in a window holds only where the output has settled there, and the first circuit's active window still fell about 25 mV/us. `measure::settled` fits a straight line to the cycle means of the whole periods in a window and fails the run when the line moves by more than a tenth of the 2% band across the window (6 mV at 3.0 V). The start-up is measured only against a window that passes, and the active, standby and droop runs print the fitted change as `drift_mv`. A line fitted to a limit cycle keeps part of its pattern: a sawtooth of 60 mV with a pulse every 2.5 periods leaves 3.5 mV over 40 periods (unit test `drift-3`), so windows are kept at 40 active periods or more. The unit test `settled-1` feeds the first circuit's drift and must fail.
+A mean, ripple or current read in a window holds only where the output has settled there, and the first circuit's active window still fell about 25 mV/us. `measure::settled` fits a straight line to the cycle means of the whole periods in a window and fails the run when the line moves by more than a tenth of the 2% band across the window (6 mV at 3.0 V). The start-up is measured only against a window that passes, and the active, standby and droop runs print the fitted change as `drift_mv`. A line fitted to a limit cycle keeps part of its pattern: a sawtooth of 60 mV with a pulse every 2.5 periods leaves 3.5 mV over 40 periods (unit test `drift-3`), so windows are kept at 40 active periods or more. In the sign-off run the windows drifted by at most 2.1 mV in the active range, but by 5.13 mV (standby) and 5.25 mV (the droop's standby window) at fast_hot, where the standby mean rises by about 0.4 mV/us, close to the 6 mV that fails a run. The unit test `settled-1` feeds the first circuit's drift and must fail.
 
 ## Restart from a discharged output
 
@@ -129,17 +129,43 @@ With the largest step raised from 2 ns to 10 ns in the standby and droop decks, 
 
 The divider misses its 0.25% at the two crossings where cap wcs meets slow rhigh or the low supply, by 0.01 and 0.02% on the schematic comparator. The edge to plate of the clock driver's block bench, which adds the comparator's full 2 ns budget to the driver's own delay, misses its 4 ns at both slow crossings, as it did at slow_cold (4.10 ns). Both stay on the pending list.
 
+## Run cost
+
+A profile of the active deck at typical (runs on copies, one thread, with the machine shared) gave 2.1 to 2.5 ms a Newton iteration, 87% of it in device evaluation, over 2,097 equations and 408 PSP transistors (clock driver 168, controller 116, pump 97, comparator 27). At `reltol=1e-4` a 25 ns period takes 637 time points while the pump charges the output and 420 in regulation, with about 5 iterations a point and 30% of points rejected. The points crowd into the 5 ns after each CLK edge. Looser tolerances were tried again on the whole active deck of 4.1 us.
+
+| Options (gear) | Corners run | Result | Wall time |
+|---|---|---|---|
+| reltol=1e-3 | typical, slow_cold | stopped at 1.69 to 3.15 us | 198 to 405 s |
+| reltol=1e-3, isolbox ring diode by capacitance only | typical, slow_cold | stopped at 3.10 us (pnpMPA) and 2.67 us | 361 to 405 s |
+| reltol=5e-4, the same ring | typical, slow_cold | typical stopped at 3.85 us | 535 to 566 s |
+| reltol=3e-4 | all four | typical stopped at 4.03 us | 587 to 641 s |
+| reltol=2e-4 | typical, slow_cold | ran | 867 to 922 s |
+
+Every stop was a Newton failure 2.6 to 3.1 ns after a CLK edge, as a plate edge starts a transfer, and the element that ngspice names moves from run to run (an isolbox diode, a stage-3 pnpMPA, or the first inner node of the netlist, where ngspice reports a diverged solution). No netlist change removed it. On the first 1.6 us at typical the mean, ripple and supply differ by 0.4 mV, 0.09 mV and 3 uA between 1e-3 and 1e-4, so the tolerance is held at 1e-4 for robustness, not for accuracy. The whole-circuit runs therefore stay over the 15-minute target.
+
+The sign-off run of `.ci/run` on a clean clone (commit 636d818, 8 cores) took 39.7 minutes in all, of which 39 minutes were the macro's configuration. During its first 25 minutes a `make pex` run shared the machine on two more cores. Its whole-circuit runs took these times, each on one core, in two rounds of eight, with the 60 mismatch samples of the comparator and divider beside them.
+
+| Bench | typical | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|
+| active (4.1 us) | 23.1 min | 24.6 min | 22.9 min | 21.8 min |
+| standby (13.1 us) | 13.9 min | 15.3 min | 14.2 min | 13.3 min |
+| droop (15 us) | 16.4 min | 17.3 min | 16.2 min | 15.6 min |
+| switches | | 14.0 min | | |
+
+`make sim RANGE=act CORNER=ss TEMP=-40` took 20.5 minutes on the schematic with the machine shared. `make pex RANGE=act CORNER=tt TEMP=25` ran its two views side by side in 23 minutes during the sign-off run, and then hung, because it waited for a background process that it had not reaped. It now waits by closing that process's pipe. Its figures were read from its two run folders with `measure_run.tcl`: 3.0069 and 3.0083 V, 44.4 and 41.6 mV of ripple, 0.8 us of start-up in both, and 0.550 and 0.590 mA on the schematic and the extraction. The corrected script has not been run through a whole bench since.
+
 ## Open items
 
-These misses stand after the first whole-circuit run on the schematic. The figures come from the `signoff run` of `.ci/run` on the committed sources, except where a command is named.
+These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a command is named.
 
 | Item | Figure | Budget | Cause or state |
 |---|---|---|---|
-| comparator offset sigma, 30 samples at typical | 3.46 mV | 3 mV in all (specification 5 mV, stretch 3 mV) | the latch NMOS refers to the input with a gain of 0.27 and give about 2.4 mV; 4/0.5 um latch NMOS gave about 1.1 mV but, with the first output stage, runt pulses and a trip point moved by 1.2 mV, so they were not kept |
-| charge returned through the output PMOS channels | 2.3 to 2.8% in the active range | 2% | not yet traced to an edge; the active deck prints it at every corner |
-| substrate PNP collector charge | 1.9 to 3.3% in the active range, up to 4.4% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
-| driver outputs beyond their rails | up to 149 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
-| output still settling in the active window | VOUT overshoots to 3.14 V at 1 us and still falls about 25 mV/us through the 2.25 to 3.25 us window at typical | a settled final mean | the mid-band divider error decays over microseconds; start-up is measured against the window's mean, so the true start-up to the final value is longer than the 0.65 to 1.15 us printed, and the window or the divider compensation needs to change |
-| charge of one active pulse at fast_hot | 5.81 pC | 5.7 pC | the pump loses about 2% to parasitics, not the 3% the plan assumed |
-| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 2.97 ns at slow_cold in regulation |
-| run time of `.ci/run` | 48 minutes on 8 cores | 30 minutes | each whole-circuit run takes 15 to 25 minutes at the tolerances above |
+| charge returned through the array's output pin | 4.6 to 6.9% in the active range | 2% | the pin current also carries the displacement charge of the output junctions; not traced to an edge |
+| substrate PNP collector charge | 1.7 to 2.7% in the active range, 2.1 to 3.7% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
+| driver outputs beyond their rails | up to 183 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
+| standby supply at fast_hot | 33.1 uA | 20 uA | in a run of a copy of the standby deck at fast_hot with a sense source on each block's supply, the clock driver drew 23.7 of 31.0 uA; its plate drivers and strobe path leak at 125 C |
+| comparator supply | 37.6 uA at 40 MHz at typical, extracted | 40 uA with the clock driver | wiring of the mirrored layout and the neutralizing devices |
+| charge of one active pulse at fast_hot | 5.81 pC in the first circuit | 5.7 pC | not measured again |
+| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 3.89 ns at slow_cold in regulation with the extracted comparator |
+| whole-circuit run time | 13.3 to 24.6 minutes a run | 15 minutes (plan 5) | see Run cost |
+| run time of `.ci/run` | 39.7 minutes on 8 cores | 30 minutes | two rounds of whole-circuit runs of up to 25 minutes |
