@@ -54,8 +54,8 @@ proc kit::options {} {
 }
 
 # a bench as a run deck: its title, the corner's header, its lines, and the corner's supply last,
-# which wins over the bench's own default
-# which, with a map of include lines, takes the extracted cells in place of their schematics
+# which wins over the bench's own default; a map of include lines puts extracted cells in place of
+# their schematics
 proc kit::deck {bench header vdd path {includes {}}} {
     set channel [open $bench]
     set lines [split [read $channel] \n]
