@@ -152,7 +152,7 @@ The sign-off run of `.ci/run` on a clean clone (commit 636d818, 8 cores) took 39
 | droop (15 us) | 16.4 min | 17.3 min | 16.2 min | 15.6 min |
 | switches | | 14.0 min | | |
 
-`make sim RANGE=act CORNER=ss TEMP=-40` took 20.5 minutes on the schematic with the machine shared. `make pex RANGE=act CORNER=tt TEMP=25` ran its two views side by side in 23 minutes during the sign-off run, and then hung, because it waited for a background process that it had not reaped. It now waits by closing that process's pipe. Its figures were read from its two run folders with `measure_run.tcl`: 3.0069 and 3.0083 V, 44.4 and 41.6 mV of ripple, 0.8 us of start-up in both, and 0.550 and 0.590 mA on the schematic and the extraction. The corrected script has not been run through a whole bench since.
+`make sim RANGE=act CORNER=ss TEMP=-40` took 20.5 minutes on the schematic with the machine shared. `make pex RANGE=act CORNER=tt TEMP=25` ran its two views side by side in 23 minutes during the sign-off run, and then hung, because it waited for a background process that it had not reaped. It now waits by closing that process's pipe. Its figures were read from its two run folders with `measure_run.tcl`: 3.0069 and 3.0083 V, 44.4 and 41.6 mV of ripple, 0.8 us of start-up in both, and 0.550 and 0.590 mA on the schematic and the extraction. The corrected script, run again on a clean clone of commit fbd5c04, printed the same figures side by side after 21 minutes. `make mc JOBS=4` on the same clone printed 2.25 mV of comparator sigma, 11.0 mV of divider sigma at VOUT and a regulated VOUT of 2.952 to 3.047 V at 3 sigma.
 
 ## Open items
 
