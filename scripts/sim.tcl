@@ -56,7 +56,7 @@ if {$mode eq "pex"} {
 }
 
 # one folder a view; the last view runs in the foreground and shows the progress
-set background {}
+set background [dict create]
 set count [expr {[llength $views] / 2}]
 set index 0
 foreach {view includes} $views {
@@ -71,7 +71,7 @@ foreach {view includes} $views {
     if {!$last} {
         set ::env(SPICE_USERINIT_DIR) $folder
         set ::env(PDK) ihp-sg13g2
-        lappend background [open [list | sh -c "cd '$folder' && exec ngspice -b $name.sp >run.log 2>&1"] r]
+        dict set background $view [open [list | sh -c "cd '$folder' && exec ngspice -b $name.sp >run.log 2>&1"] r]
         continue
     }
     if {![regexp -line {^tran\s+\S+\s+(\S+)} [join $lines \n] -> stop]} {
@@ -86,9 +86,10 @@ foreach {view includes} $views {
     }
 }
 
-# wait for the runs in the background, whose logs are read for errors like the last one's
-foreach pipe $background {
-    catch {close $pipe}
+# wait for the runs in the background; the last one's status was checked as it ran
+set status [dict create]
+dict for {view pipe} $background {
+    dict set status $view [catch {close $pipe}]
 }
 
 set results {}
@@ -96,7 +97,7 @@ dict for {view folder} $folders {
     set channel [open [file join $folder run.log]]
     set text [read $channel]
     close $channel
-    if {[regexp -line {^(Error|ERROR|Fatal)|Timestep too small|simulation\(s\) aborted} $text]} {
+    if {[kit::failed [expr {[dict exists $status $view] && [dict get $status $view]}] $text]} {
         fail "ngspice failed in the $view view; see $folder/run.log"
     }
     if {[catch {exec tclsh [file join $project scripts measure_run.tcl] $name $folder} figures]} {
