@@ -4,6 +4,7 @@ XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := pump_unit clock_driver comparator divider discharge
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/ctrl/base
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -13,11 +14,11 @@ TEMP ?= 25
 VDD ?=
 JOBS ?= 4
 
-.PHONY: all netlist sim test unit signoff mc crossings layout pex model datasheet clean
+.PHONY: all netlist flow logic sim test unit signoff mc crossings layout pex model datasheet clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/ctrl.spice
 
 # xschem comments out the top cell's .subckt and .ends, so they are restored for plain ngspice
 build/netlist/%.spice: cells/%.sch
@@ -25,6 +26,21 @@ build/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist $< >build/netlist/$*.log 2>&1
 	@test -s $@ || { echo "xschem wrote no netlist for $*; see build/netlist/$*.log"; exit 1; }
 	sed -i -e 's/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+
+# the controller through the OpenROAD flow, and its routed netlist as kit cells
+flow: build/netlist/ctrl.spice
+
+$(FLOW_RESULTS)/6_final.v: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/ctrl.sdc flow/ctrl/tracks.tcl flow/ctrl/fastroute.tcl flow/ctrl/fill.tcl scripts/flow.tcl
+	tclsh scripts/flow.tcl run
+
+build/netlist/ctrl.spice: $(FLOW_RESULTS)/6_final.v scripts/flow_spice.tcl
+	tclsh scripts/flow_spice.tcl
+
+doc/ctrl_layout.png: $(FLOW_RESULTS)/6_final.v scripts/flow_png.tcl
+	tclsh scripts/flow_png.tcl
+
+logic:
+	tclsh scripts/logic.tcl build/logic
 
 sim: netlist
 	tclsh scripts/sim.tcl sim $(RANGE) $(CORNER) $(TEMP) $(VDD)

@@ -30,8 +30,8 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
    * - F4
      - READY can rise with the rail low (VREF late or absent, power-up with EN high, CLK stopped).
      - serious
-     - An undecided strobe counts as above, READY needs an above after a below and falls after eight belows in a row.
-     - not built yet (controller bench around the model).
+     - An undecided strobe counts as above, READY needs an above after a below and falls with EN and after eight belows in a row, which clears a random power-up state. READY is valid while VREF is settled and CLK runs.
+     - logic bench (``logic.failures``): directed and fixed-seed random cases of the controller, power-up with EN high from random states, and the closed-loop cases VREF late, VREF absent and CLK stopping around the model; Icarus reset test (``logic.unknown_outputs``); planted fault ``tests/faults/ctrl_ready_count.patch``; the active, standby and droop decks print ``ready_us`` and ``ready_in_band``, and the droop run fails unless READY is high at the switch.
    * - F5
      - Kickback and the comparator's gate load move TAP against VREF.
      - minor
@@ -90,8 +90,8 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
    * - R3
      - The droop deck did not check that it started from regulated standby, and read its lowest point on the active loop's drift.
      - moderate
-     - The switch comes at 14 us. The droop run fails unless segment B is parked and a decision above was seen at the switch, the standby window is settled, and VOUT is back within 2% of the standby mean before the run ends.
-     - droop bench through ``measure_run.tcl droop``; unit tests ``droop-1`` to ``droop-4``.
+     - The switch comes at 14 us. The droop run fails unless segment B is parked and READY is high at the switch, the standby window is settled, and VOUT is back within 2% of the standby mean before the run ends.
+     - droop bench through ``measure_run.tcl droop``; unit tests ``droop-1`` to ``droop-5``.
    * - R4
      - ``junction_forward_mv`` took the stage input over the stage output, which is no junction since the tub ring moved to the p-well.
      - minor

@@ -163,6 +163,48 @@ proc measure::lowest {time values from to} {
     return [list $low $when]
 }
 
+# first time after from that a logic signal rises through half of high
+proc measure::rise {time values from high} {
+    Check $time $values
+    set threshold [expr {$high / 2.0}]
+    set previous_t ""
+    foreach t $time v $values {
+        if {$previous_t ne "" && $t > $from && $previous_v <= $threshold && $v > $threshold} {
+            set crossing [expr {$previous_t + ($threshold - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+            return [expr {max($crossing, $from)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "measure: the signal does not rise through $threshold after $from"
+}
+
+# time that a logic signal spends below half of high within a window, the signal taken as linear between points
+proc measure::low_time {time values from to high} {
+    Check $time $values
+    CheckSpan $time $from $to
+    set threshold [expr {$high / 2.0}]
+    set low 0.0
+    set previous_t ""
+    foreach t $time v $values {
+        if {$previous_t ne "" && $t > $from && $previous_t < $to} {
+            set begin [expr {max($previous_t, $from)}]
+            set end [expr {min($t, $to)}]
+            set v0 [expr {$previous_v + ($v - $previous_v) * ($begin - $previous_t) / ($t - $previous_t)}]
+            set v1 [expr {$previous_v + ($v - $previous_v) * ($end - $previous_t) / ($t - $previous_t)}]
+            if {$v0 < $threshold && $v1 < $threshold} {
+                set low [expr {$low + $end - $begin}]
+            } elseif {$v0 < $threshold || $v1 < $threshold} {
+                set share [expr {($threshold - min($v0, $v1)) / abs($v1 - $v0)}]
+                set low [expr {$low + $share * ($end - $begin)}]
+            }
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $low
+}
+
 proc measure::ripple {time values from to} {
     Check $time $values
     CheckSpan $time $from $to

@@ -3,9 +3,9 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
-    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1}
-    standby {file standby.dat period 250e-9 from 5e-6 count 32 current_scale 1e6 current idd_ua settles 0}
-    droop   {file droop.dat   period 250e-9 from 10e-6 count 16 active_period 25e-9 recovery 10}
+    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1 start_period 25e-9}
+    standby {file standby.dat period 250e-9 from 5e-6 count 32 current_scale 1e6 current idd_ua settles 0 start_period 25e-9}
+    droop   {file droop.dat   period 250e-9 from 10e-6 count 16 active_period 25e-9 recovery 10 start_period 250e-9}
 }
 
 set name [lindex $argv 0]
@@ -28,7 +28,7 @@ proc enable_edge {time enable} {
     error "the enable input never rose"
 }
 
-proc regulation {table period from count settles} {
+proc regulation {table period from count settles start_period} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
     set idd [dict get $table idd]
@@ -46,21 +46,34 @@ proc regulation {table period from count settles} {
     }
     dict set figures supply [measure::average $time $idd $from $period $count]
     set vdd [measure::average $time [dict get $table v(vdd)] $from $period $count]
+    set figures [dict merge $figures [ready $table $start $start_period $period $from $count $vdd]]
     dict set figures efficiency [measure::efficiency $time $vout $iout [lrepeat [llength $time] $vdd] $idd $from $period $count]
     return $figures
 }
 
+# when READY first rises after EN, and whether the output's mean over the clock period of the start-up
+# is then within 2% of the window's mean
+proc ready {table start start_period period from count vdd} {
+    set time [dict get $table time]
+    set vout [dict get $table v(vout)]
+    set rise [measure::rise $time [dict get $table v(ready)] $start $vdd]
+    set cycle [expr {$start + floor(($rise - $start) / $start_period) * $start_period}]
+    set level [measure::average $time $vout $cycle $start_period 1]
+    set final [measure::average $time $vout $from $period $count]
+    return [list ready [expr {$rise - $start}] ready_in_band [expr {abs($level - $final) <= 0.02 * $final}]]
+}
+
 # the switch comes at the end of the standby window, from a settled mean with segment B parked after
 # a first decision above, and the active loop must bring VOUT back into the band of that mean
-proc droop {table period from count active_period recovery} {
+proc droop {table period from count active_period recovery start_period} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
     set start [enable_edge $time [dict get $table v(en)]]
     set switch [expr {$from + $count * $period}]
     set half [expr {[measure::average $time [dict get $table v(vdd)] $from $period $count] / 2}]
 
-    if {[measure::value_at $time [dict get $table v(xdut.xctrl.above_seen)] $switch] < $half} {
-        error "no decision above before the switch"
+    if {[measure::value_at $time [dict get $table v(ready)] $switch] < $half} {
+        error "READY is not high at the switch"
     }
     if {[measure::value_at $time [dict get $table v(xdut.segb)] $switch] > $half} {
         error "segment B is not parked at the switch"
@@ -69,6 +82,7 @@ proc droop {table period from count active_period recovery} {
     dict set figures drift [measure::settled $time $vout $start $period $from $switch 0.02]
     set mean [measure::average $time $vout $from $period $count]
     dict set figures mean $mean
+    set figures [dict merge $figures [ready $table $start $start_period $period $from $count [expr {2 * $half}]]]
 
     set end [lindex $time end]
     lassign [measure::lowest $time $vout $switch $end] lowest when
@@ -80,6 +94,7 @@ proc droop {table period from count active_period recovery} {
     if {abs($recovered - $mean) > 0.02 * $mean} {
         error [format "VOUT has not recovered: %.4g V over the last %d periods against %.4g V" $recovered $recovery $mean]
     }
+    dict set figures ready_low [measure::low_time $time [dict get $table v(ready)] $switch $end [expr {2 * $half}]]
     dict set figures droop [expr {$mean - $lowest}]
     dict set figures lowest_at [expr {$when - $switch}]
     return $figures
@@ -88,9 +103,9 @@ proc droop {table period from count active_period recovery} {
 if {[catch {
     set table [measure::read_table [file join $folder $file]]
     if {$name eq "droop"} {
-        set figures [droop $table $period $from $count $active_period $recovery]
+        set figures [droop $table $period $from $count $active_period $recovery $start_period]
     } else {
-        set figures [regulation $table $period $from $count $settles]
+        set figures [regulation $table $period $from $count $settles $start_period]
     }
 } message]} {
     puts stderr "measure_run $name: $message"
@@ -103,6 +118,9 @@ if {$name eq "droop"} {
     puts [format "drift_mv = %.4g" [expr {$drift * 1e3}]]
     puts [format "droop_mv = %.5g" [expr {$droop * 1e3}]]
     puts [format "lowest_after_ns = %.4g" [expr {$lowest_at * 1e9}]]
+    puts [format "ready_us = %.4g" [expr {$ready * 1e6}]]
+    puts [format "ready_in_band = %d" $ready_in_band]
+    puts [format "ready_low_ns = %.4g" [expr {$ready_low * 1e9}]]
     exit 0
 }
 puts [format "vout_v = %.5g" $mean]
@@ -113,3 +131,5 @@ if {$settles} {
 }
 puts [format "%s = %.5g" $current [expr {$supply * $current_scale}]]
 puts [format "efficiency_pct = %.5g" $efficiency]
+puts [format "ready_us = %.4g" [expr {$ready * 1e6}]]
+puts [format "ready_in_band = %d" $ready_in_band]

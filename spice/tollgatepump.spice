@@ -1,9 +1,9 @@
 * tollgatepump macro
 .include spice/pump.spice
-.include spice/ctrl.spice
+.include build/netlist/ctrl.spice
 
-.subckt tollgatepump VDD VSS VOUT EN RANGE CLK VREF
-xctrl VDD VSS EN RANGE CKP BELOW ABOVE PHASE SEGB ENB ENI ctrl
+.subckt tollgatepump VDD VSS VOUT EN RANGE CLK VREF READY
+xctrl VDD VSS EN RANGE CKP BELOW ABOVE PHASE SEGB ENB ENI READY ctrl
 xclock VDD VSS CLK ENI PHASE SEGB CKP
 + PH1_SEGA PH2_SEGA PH1N_SEGA PH2N_SEGA PLA_SEGA PLB_SEGA
 + PH1_SEGB PH2_SEGB PH1N_SEGB PH2N_SEGB PLA_SEGB PLB_SEGB clock_driver

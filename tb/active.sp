@@ -17,7 +17,10 @@ tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disabl
 .include build/netlist/divider.spice
 .include build/netlist/discharge.spice
 
-xdut vdd 0 vout en range clk vref tollgatepump
+xdut vdd 0 vout en range clk vref ready tollgatepump
+
+* ready drives one gate of the chip
+xready_load ready_b ready vdd 0 sg13g2_inv_1
 
 * supply and inputs through source impedances
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -47,7 +50,7 @@ let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata active.dat v(vout) idd iout v(vdd) v(en)
+wrdata active.dat v(vout) idd iout v(vdd) v(en) v(ready)
 
 * the restart must start from a discharged output
 meas tran restart_vout_v find v(vout) at=3.6u

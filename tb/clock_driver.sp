@@ -3,7 +3,7 @@ clock driver and controller, 40 MHz, below and above pulses from sources
 .csparam vdd={vdd}
 
 .include build/netlist/clock_driver.spice
-.include spice/ctrl.spice
+.include build/netlist/ctrl.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies, driver and logic apart, ramped from zero
@@ -52,7 +52,7 @@ vabove above_source 0 pwl(0 0
 xrabove above_source above 0 rppd w=0.5u l=2u m=1 b=0
 
 * blocks
-xctrl vdd_logic 0 en range ckp below above phase segb enb eni ctrl
+xctrl vdd_logic 0 en range ckp below above phase segb enb eni ready ctrl
 xdriver vdd_driver 0 clk eni phase segb ckp
 + ph1_sega ph2_sega ph1n_sega ph2n_sega pla_sega plb_sega
 + ph1_segb ph2_segb ph1n_segb ph2n_segb pla_segb plb_segb clock_driver

@@ -13,7 +13,10 @@ tollgatepump droop, enable in the standby range, then range, clock and load to a
 .include build/netlist/divider.spice
 .include build/netlist/discharge.spice
 
-xdut vdd 0 vout en range clk vref tollgatepump
+xdut vdd 0 vout en range clk vref ready tollgatepump
+
+* ready drives one gate of the chip
+xready_load ready_b ready vdd 0 sg13g2_inv_1
 
 * supply and inputs through source impedances
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -35,13 +38,13 @@ vload_level level 0 pwl(0 2u {t_switch} 2u {t_switch+1n} 100u)
 bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 
 .include tb/probes.inc
-.save v(xdut.segb) v(xdut.xctrl.above_seen)
+.save v(xdut.segb) v(ready)
 
 .control
 tran 1n 15u 0 1n uic
 set wr_singlescale
 set wr_vecnames
-wrdata droop.dat v(vout) v(en) v(xdut.segb) v(xdut.xctrl.above_seen) v(vdd)
+wrdata droop.dat v(vout) v(en) v(xdut.segb) v(ready) v(vdd)
 
 * stress figures over the first active microsecond
 let window_from = 14u

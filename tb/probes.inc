@@ -1,5 +1,5 @@
 * nodes that the stress figures read
-.save v(vdd) v(vout) v(en) v(xdut.enb) v(xdut.phase) i(vdd) i(vsense) @c.xcload.c1[i]
+.save v(vdd) v(vout) v(en) v(ready) v(xdut.enb) v(xdut.phase) i(vdd) i(vsense) @c.xcload.c1[i]
 .save v(xdut.xpump.n1) v(xdut.xpump.n2) i(v.xdut.xpump.vreturn)
 .save v(xdut.pla_sega) v(xdut.plb_sega) v(xdut.ph1_sega) v(xdut.ph2_sega) v(xdut.ph1n_sega) v(xdut.ph2n_sega)
 .save v(xdut.pla_segb) v(xdut.plb_segb) v(xdut.ph1_segb) v(xdut.ph2_segb) v(xdut.ph1n_segb) v(xdut.ph2n_segb)

@@ -14,7 +14,10 @@ tollgatepump standby range, 4 MHz, 100 pF and 2 uA, entered from the active rang
 .include build/netlist/divider.spice
 .include build/netlist/discharge.spice
 
-xdut vdd 0 vout en range clk vref tollgatepump
+xdut vdd 0 vout en range clk vref ready tollgatepump
+
+* ready drives one gate of the chip
+xready_load ready_b ready vdd 0 sg13g2_inv_1
 
 * supply and inputs through source impedances
 vdd vdd 0 pwl(0 0 50n {vdd})
@@ -42,7 +45,7 @@ let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat v(vout) idd iout v(vdd) v(en)
+wrdata standby.dat v(vout) idd iout v(vdd) v(en) v(ready)
 
 * stress figures over the regulation window
 let window_from = 5u

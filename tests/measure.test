@@ -298,18 +298,40 @@ test lowest-1 {deeper dip second, then first} -body {
 # droop run on a written waveform: a standby mean of 3.0 V with a ripple of zero mean, a 60 mV dip
 # 200 ns after a switch at 14 us, and recovery within the last 250 ns
 
-proc droop_case {name segb above recovered} {
+test rise-1 {first rise after a time, interpolated} -body {
+    set time {0 1 2 3 4 5 6}
+    set values {0 1.2 0 0 0.6 1.2 1.2}
+    list [measure::rise $time $values 0 1.2] [measure::rise $time $values 1.5 1.2]
+} -result {0.5 4.0}
+
+test rise-2 {never rises} -body {
+    measure::rise {0 1 2} {1.2 1.2 0} 0 1.2
+} -returnCodes error -match glob -result {*does not rise*}
+
+test low_time-1 {two low stretches, one cut by the window} -body {
+    set time {0 1 2 3 4 5 6 7 8}
+    set values {0 0 1.2 1.2 0 0 1.2 1.2 1.2}
+    format %.2f [measure::low_time $time $values 0.5 8 1.2]
+} -result 3.00
+
+# READY rises at 3 us and is low at the samples between 14.1 and 14.15 us (49 ns as a linear signal), unless ready is 0; with ramp, VOUT rises
+# linearly to 3.0 V at 4 us, so READY rises with VOUT at 2.25 V
+proc droop_case {name segb ready recovered {ramp 0}} {
     set rows {}
     for {set k 0} {$k <= 15000} {incr k} {
         set t [expr {$k * 1e-9}]
         set v [expr {3.0 + 0.005 * sin(2 * 3.141592653589793 * $t / 250e-9)}]
+        if {$ramp && $t < 4e-6} {
+            set v [expr {$v * $t / 4e-6}]
+        }
         if {$t > 14e-6} {
             set v [expr {3.0 - 0.06 * exp(-((($t - 14.2e-6) / 100e-9) ** 2)) - (1 - $recovered) * 0.2 * ($t - 14e-6) / 1e-6}]
         }
         set en [expr {$t < 250e-9 ? 0 : 1.2}]
-        lappend rows [list $t $v $en $segb $above 1.2]
+        set level [expr {$ready && $t >= 3e-6 && !($t > 14.1e-6 && $t < 14.15e-6) ? 1.2 : 0}]
+        lappend rows [list $t $v $en $segb $level 1.2]
     }
-    return [write_case $name "time v(vout) v(en) v(xdut.segb) v(xdut.xctrl.above_seen) v(vdd)" $rows]
+    return [write_case $name "time v(vout) v(en) v(xdut.segb) v(ready) v(vdd)" $rows]
 }
 
 proc measure_run {name folder} {
@@ -326,16 +348,25 @@ test droop-1 {dip against the settled standby mean} -body {
     set output [measure_run droop $path]
     regexp {droop_mv = (\S+)} $output -> droop
     regexp {lowest_after_ns = (\S+)} $output -> when
-    list [format %.1f $droop] [expr {round($when)}]
-} -result {60.0 200}
+    regexp {ready_us = (\S+)} $output -> ready
+    regexp {ready_in_band = (\S+)} $output -> band
+    regexp {ready_low_ns = (\S+)} $output -> low
+    list [format %.1f $droop] [expr {round($when)}] [format %.3f $ready] $band [expr {round($low)}]
+} -result {60.0 200 2.750 1 49}
+
+test droop-5 {ready with the output still rising} -body {
+    set output [measure_run droop [droop_case droop.dat 0 1.2 1 1]]
+    regexp {ready_in_band = (\S+)} $output -> band
+    set band
+} -result 0
 
 test droop-2 {segment B still running} -body {
     measure_run droop [droop_case droop.dat 1.2 1.2 1]
 } -match glob -result {failed: *segment B is not parked*}
 
-test droop-3 {no decision above} -body {
+test droop-3 {READY never rises} -body {
     measure_run droop [droop_case droop.dat 0 0 1]
-} -match glob -result {failed: *no decision above*}
+} -match glob -result {failed: *READY is not high at the switch*}
 
 test droop-4 {output still falling at the end} -body {
     measure_run droop [droop_case droop.dat 0 1.2 0]
