@@ -111,12 +111,12 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - A circuit fault patched into a drawn block's schematic alone is caught only by LVS, and one that the model refits does not move its start-up error.
      - serious
      - Circuit faults patch an undrawn block's schematic, or a drawn block's schematic and layout script together.
-     - the divider fault patches the undrawn divider's schematic and fails ``divider_ratio_flat``; the layout fault patches the comparator's layout script and fails LVS. The fault that must move a model figure is not built yet.
+     - the divider fault patches the undrawn divider's schematic and fails ``divider_ratio_flat``; the layout fault patches the comparator's layout script and fails LVS. The flying capacitor fault (``tests/faults/flying_capacitor.patch``) narrows every flying capacitor in the pump unit's schematic and layout script together, so LVS still matches, and fails ``fitted_capacity``, the model fit's capacity at 3.0 V in the active range at slow_cold (137.1 uA against at least 165 uA in a run of that fault alone).
    * - R8
      - The efficiency equation was called a lower bound on the efficiency in regulation, which it is not.
      - minor
      - The datasheet shows the equation beside the simulated efficiency with each loss that it leaves out.
-     - not built yet (datasheet).
+     - ``make datasheet`` (section Efficiency of ``doc/datasheet.md``): the equation's curve with the fitted Ron and Cp beside the efficiency of whole-circuit runs at 25, 50, 100 and 150 uA at typical (``tclsh scripts/records.tcl efficiency``), and a table of each loss and its share of the supply at 100 uA.
    * - R9
      - The standby supply is 27.3 uA at fast_hot against 13.3 uA at typical.
      - minor

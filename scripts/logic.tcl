@@ -3,6 +3,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # verilator benches: top module, sources in order, and the seeds of their random initial values
 set benches {
     {ctrl_bench {rtl/ctrl.sv tb/logic/ctrl_bench.sv} {1 2 3 4 5 6 7 8}}
+    {loop_bench {model/fits.sv rtl/ctrl.sv model/clock_driver.sv model/comparator.sv model/divider.sv
+        model/pump.sv model/tollgatepump_model.sv tb/logic/loop_bench.sv} {1 2 3 4}}
 }
 
 proc fail {message} {
@@ -54,7 +56,8 @@ proc verilator_bench {folder top names seeds} {
     set build [file join $folder $top]
     file delete -force $build
     file mkdir $build
-    tool [file join $build build.log] verilator --binary --timing -j 2 \
+    # the model's delays come from its fits at run time, which verilator flags as ZERODLY
+    tool [file join $build build.log] verilator --binary --timing -j 2 -Wno-ZERODLY \
         --x-assign unique --x-initial unique --top-module $top -Mdir $build {*}[sources $names]
     set failures 0
     foreach seed $seeds {
