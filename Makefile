@@ -14,7 +14,7 @@ TEMP ?= 25
 VDD ?=
 JOBS ?= 4
 
-.PHONY: all netlist flow logic sim test unit signoff mc crossings layout pex model datasheet clean
+.PHONY: all netlist flow logic sim test unit signoff mc crossings layout pex model records datasheet clean
 
 all: netlist
 
@@ -77,8 +77,16 @@ build/layout/comparator.gds: layout/comparator.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null >build/layout/comparator.log 2>&1
 	@test -s $@ || { echo "magic wrote no GDS for comparator; see build/layout/comparator.log"; exit 1; }
 
-model datasheet:
-	@echo "make $@: not built yet"; exit 1
+# fits at every corner from the extraction, then the model and the transistors through a start-up
+model: netlist layout
+	tclsh scripts/model.tcl all $(JOBS)
+
+# the model's long records, outside CI
+records:
+	tclsh scripts/model.tcl records
+
+datasheet:
+	tclsh scripts/datasheet.tcl
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 
 ```
             +--------------+  CKP   +------------+ BELOW  +------+
- CLK ------>| clock_driver |------->| comparator |------->| ctrl |
+ CLK ------>| clock_driver |------->| comparator |------->| ctrl |---> READY
             |              |        +------------+ ABOVE  |      |<--- EN, RANGE
             |              |<------- PHASE, SEGB ---------|      |
             +--------------+          ^ TAP    ^ VREF     +------+
@@ -18,25 +18,8 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 
 The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
-Every figure below comes from the `signoff run` that `.ci/run` made on a clean clone of commit 636d818 (`build/signoff/tollgatepump/spec/values.csv` and each run's log). It ended SIGNOFF OPEN with 13 of 19 specification items met and only the model, logic and flow rows open. Rows with one figure are set at one corner by the specification.
-
-| Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
-|---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 138 mV |
-| ripple | at most 100 mV | 41.6 mV | 32.0 mV | 54.8 mV | 53.7 mV | 45.2 mV |
-| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.9 us |
-| droop | at most 150 mV | 17.7 mV | 13.2 mV | 12.5 mV | 16.7 mV | 132 mV |
-| supply_active | at most 1.0 mA | 0.590 mA | | | | 0.41 mA |
-| supply_standby | at most 25 uA | 19.95 uA | | | | 5.0 uA |
-| comparator_offset | sigma at most 5 mV | 1.97 mV (30 samples) | | | | 3.03 mV |
-| regulation_typical | 2.85 to 3.15 V | 3.008 V | | | | 142 mV |
-| regulation_standby | 2.85 to 3.15 V | 3.000 V | 3.001 V | 2.999 V | 3.001 V | 149 mV |
-| divider_current | at most 1.0 uA | 0.525 uA | 0.366 uA | 0.604 uA | 0.887 uA | 0.113 uA |
-| switch_margin | at least 100 mV | | 302.9 mV | | | 203 mV |
-| efficiency (stretch) | at least 40% | 42.5% | | | | 2.5 points |
-| comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.97 mV | | | | 1.03 mV |
-| divider_ratio_flat (project) | at most 0.25% | 0.015% | 0.206% | 0.187% | 0.197% | 0.044% |
-| divider_mismatch (project) | sigma at most 15 mV | 11.0 mV (30 samples) | | | | 4.0 mV |
+<!-- make datasheet: results begin -->
+<!-- make datasheet: results end -->
 
 The standby supply, which the specification holds at typical only, was 18.8 uA at slow_cold, 20.6 uA at fast_cold and 33.1 uA at fast_hot in the same run, over the plan's 20 uA at the fast corners. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run.
 
@@ -67,15 +50,19 @@ The first runs the whole macro on its schematic in ngspice in the active range a
 
 | Target | Action |
 |---|---|
-| `make netlist` | netlists the xschem leaf cells into `build/netlist/` |
+| `make netlist` | netlists the xschem leaf cells into `build/netlist/` and the routed controller into `build/netlist/ctrl.spice` |
+| `make flow` | runs the controller through the OpenROAD flow into `build/flow/` and prints setup_slack_ns, hold_slack_ns and violations |
+| `make logic` | runs the controller's self-checking benches under Verilator and its reset test under Icarus, and prints failures and unknown_outputs |
 | `make sim RANGE=act\|stby CORNER=tt\|ss\|ff TEMP=<C> [VDD=<V>]` | runs the whole macro on its schematic and prints vout_v, ripple_mv, startup_us and the supply current |
 | `make pex RANGE=... CORNER=... TEMP=... [VDD=...]` | runs the same bench on the schematic and, beside it, with the extracted pump array and comparator, and prints each figure of both |
 | `make layout` | draws the pump array and the comparator with Magic into `build/layout/` |
 | `make mc [JOBS=<n>]` | runs the 30 fixed-seed mismatch samples of the comparator and the divider at typical and prints the offset sigma, the divider's sigma at VOUT and the regulated VOUT at 3 sigma |
 | `make crossings [JOBS=<n>]` | runs each block's shortest bench at the crossings of the specification's ranges outside the sign-off corners |
-| `make unit` | runs the Tcl unit tests of the measurement code |
+| `make model [JOBS=<n>]` | fits the model at each corner from the extracted core into `model/fits/`, runs the model and the transistors through a start-up at each corner and prints the model's errors |
+| `make records` | runs the model's long records (standby and wake at 125 C, sleep and wake, load steps) into `doc/records/` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run and the records, and the results table of this file |
+| `make unit` | runs the Tcl unit tests of the measurement and plotting code |
 | `make test` | `make unit`, `make layout`, then `signoff run` on each configuration |
-| `make model`, `make datasheet` | not built yet; each says so and exits non-zero |
 
 `tclsh scripts/eta.tcl [tt|ss|ff] [temp] [vdd]` fits the switch on-resistance and parasitic capacitance of sg13_hv switches and prints the efficiency equation of the specification for the stage and width candidates.
 
@@ -90,22 +77,24 @@ The first runs the whole macro on its schematic in ngspice in the active range a
 | RANGE | input | VDD logic | high selects the active range, low the standby range |
 | CLK | input | VDD logic | 40 MHz in the active range, 4 MHz in standby |
 | VREF | input | 0.6 V | reference |
-
-READY is not built yet.
+| READY | output | VDD logic | high once the loop has regulated after EN rose, low with EN and after eight decisions below in a row; valid while VREF is settled and CLK runs |
 
 ## Tools
 
-The project needs `signoff`, the sign-off command that judges every row of the specification, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models), xschem, Magic with the kit's technology files, GNU make and Tcl 8.6 with tcltest. `.ci/run` installs the tools that are missing from the machine's packages and runs `make test`.
+The project needs `signoff`, the sign-off command that judges every row of the specification, ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (OSDI models), xschem, Magic with the kit's technology files, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Yosys, KLayout, Verilator 5, Icarus Verilog, GNU make and Tcl 8.6 with tcltest. `.ci/run` installs the tools that are missing from the machine's packages and runs `make test`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: pump_unit, clock_driver, comparator, divider, discharge |
-| `spice/` | the SPICE levels above them: pump_array (drawn), pump (the array with its tub and substrate junctions), ctrl (kit standard cells), tollgatepump |
+| `rtl/` | the controller in SystemVerilog |
+| `flow/` | the controller's OpenROAD flow configuration and constraints |
+| `spice/` | the SPICE levels above them: pump_array (drawn), pump (the array with its tub and substrate junctions), tollgatepump |
+| `model/` | the real-number model, one module a block, its benches and its fitted parameters at each corner (`model/fits/`, generated by `scripts/model.tcl`) |
 | `layout/` | Magic Tcl scripts of the drawn cells, pump_unit, pump_array and comparator |
-| `tb/` | ngspice benches |
-| `scripts/` | Tcl: measurement code, the `make sim`, `make pex`, `make mc` and `make crossings` runners, the efficiency fit |
-| `tests/` | unit tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tb/` | ngspice benches, and the controller's logic benches in `tb/logic/` |
+| `scripts/` | Tcl: measurement code, the runners of the make targets, the flow and its netlist, the model's fits, the records and the datasheet |
+| `tests/` | unit tests of the measurement and plotting code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations (the macro, and each drawn cell of kind analog), the locked limits and the pending list |
-| `doc/` | design notes, the design review table and pictures of the layouts |
+| `doc/` | the datasheet, design notes, the design review table, pictures of the layouts, and the records in `doc/records/` |
