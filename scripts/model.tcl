@@ -443,8 +443,8 @@ proc model::verilate {folder top bench} {
 }
 
 # start-up figures of a table of time, v(vout), idd, iout, v(vdd) and v(en), by the measurement
-# code of the whole-circuit benches: the settled window is the last 40 periods
-proc model::startup_figures {path} {
+# code of the whole-circuit benches: the settled window is the last count periods
+proc model::startup_figures {path {count 40}} {
     set table [measure::read_table $path]
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
@@ -462,7 +462,6 @@ proc model::startup_figures {path} {
         error "$path: the enable input never rose"
     }
     set period 25e-9
-    set count 40
     set to [lindex $time end]
     set from [expr {$to - $count * $period}]
     return [dict create \
@@ -477,10 +476,12 @@ proc model::startup_figures {path} {
 proc model::model_startup {binary fits folder} {
     file mkdir $folder
     set table [file join $folder startup.dat]
-    if {[catch {exec $binary +fits=$fits +out=$table >[file join $folder model.log] 2>@1} message]} {
+    # the model's loop has no noise, so its pulse pattern beats with the load and its cycle means
+    # ramp and jump by up to 10 mV over about 2 us; its window spans several such beats
+    if {[catch {exec $binary +fits=$fits +out=$table +stop=12500 >[file join $folder model.log] 2>@1} message]} {
         error "the model failed at $fits; see $folder/model.log"
     }
-    return [startup_figures $table]
+    return [startup_figures $table 400]
 }
 
 proc model::transistor_startup {setting} {

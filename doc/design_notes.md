@@ -129,6 +129,43 @@ With the largest step raised from 2 ns to 10 ns in the standby and droop decks, 
 
 The divider misses its 0.25% at the two crossings where cap wcs meets slow rhigh or the low supply, by 0.01 and 0.02% on the schematic comparator. The edge to plate of the clock driver's block bench, which adds the comparator's full 2 ns budget to the driver's own delay, misses its 4 ns at both slow crossings, as it did at slow_cold (4.10 ns). Both stay on the pending list.
 
+## Controller in SystemVerilog
+
+The controller is `rtl/ctrl.sv`, eight flip-flops in all. PHASE toggles on BELOW and above_seen sets on ABOVE, both reset by EN. range_held samples RANGE at each strobe, and SEGB is low (segment B parked) only once above_seen is set and range_held is low. READY takes five flops on the strobe. phase_last holds PHASE from the strobe before, so that a strobe whose PHASE differs was a decision below and any other strobe, an undecided one included, counts as above. below_run counts decisions below in a row up to eight. READY falls at the eighth and rises at a decision above while below_run is not zero. EN low clears every flop, and eight decisions below in a row also clear a READY that a random power-up left high.
+
+`make logic` runs `tb/logic/ctrl_bench.sv` (directed cases of each rule and a fixed-seed random sequence checked against a reference in the bench, eight seeds of random initial state), `tb/logic/loop_bench.sv` (the controller in the model, with power-up with EN high, VREF late, VREF absent and CLK stopping, four seeds) and `tb/logic/reset_test.sv` under Icarus. They print `failures = 0` and `unknown_outputs = 0`. The planted fault `tests/faults/ctrl_ready_count.patch` lets READY fall after seven decisions below, and the controller bench gives 256 failures on it.
+
+## Controller flow
+
+`make flow` runs the OpenROAD flow scripts on `flow/ctrl/config.mk` at the slow and fast corners with the 5% derate of the constraints, then the kit's KLayout DRC deck on the routed GDS. It gave 0.147 ns of setup slack, 0.116 ns of hold slack and no routing, antenna, placement or DRC violation, with 35 cells (8 sg13g2_dfrbpq_1), in about a minute. The flow's own `make lvs` fails as installed and is not used. The DRC deck runs without its density rules, which the chip's fill decides for a block this small.
+
+The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER_PORTS`) turned ENI into a plain assignment of EN in the routed Verilog, which the SPICE writer could not express as a cell, so the buffers stay. `scripts/flow_spice.tcl` writes the routed Verilog as kit-cell instances into `build/netlist/ctrl.spice`, which `spice/tollgatepump.spice` includes.
+
+## Controller supply
+
+The routed controller draws 28.3 uA at typical in its block bench (`tb/ctrl.sp`, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic. Six of its flops and the clock tree of three buffers see every strobe. The earlier hand-placed netlist had one flop on the strobe. The miss stays in the pending list.
+
+## READY in the whole-circuit decks
+
+READY drives one kit inverter in each deck. `measure_run.tcl` prints `ready_us`, the time from EN to the rise of READY, and `ready_in_band`, which is 1 when VOUT is within 2% of its final mean at that time. The droop run fails unless READY is high at the range switch, and prints `ready_low_ns`, how long READY was low after it.
+
+## Model
+
+The model (`model/`) is a real-number SystemVerilog model under Verilator, one module a block, with the controller as its RTL. Each pump segment moves q = (Voc - VOUT) / (2 f Rout) at each taken edge, scaled by its share of the units, and draws a supply charge of a fitted slope on q plus a fixed charge for the Cp loss. The comparator decides at each strobe with its fitted offset and delay, and the divider gives TAP through its ratio and time constant. The clock driver turns PHASE edges into pump edges after its fitted delay.
+
+`scripts/model.tcl fit` fits these parameters at a corner from block runs of the extracted pump array and comparator. `tb/fit_pump.sp` holds VOUT at 1.5, 2.4 and 3.3 V with every edge pumping, and the cycle means of the output and supply current at the three levels give Voc, Rout and the supply charge per edge in each range. `tb/fit_comparator.sp` and `tb/fit_divider.sp` give the offset, decision delay, ratio and time constant. The fitted capacity at 3.0 V in the active range, (Voc - 3.0 V) / Rout, is the project row `fitted_capacity`. The planted fault `tests/faults/flying_capacitor.patch` narrows every flying capacitor from 34.64 to 24.64 um in the pump unit's schematic and layout script alike, and a sign-off run of that fault alone gave 137.1 uA at slow_cold, against at least 165 uA.
+
+The model bench (`scripts/model.tcl model`) fits at its corner, runs the model and `tb/startup.sp` (2.5 us of active start-up with 100 uA) side by side, and prints the model's start-up error and its errors on the regulated mean, the ripple and the supply. `signoff sim` of the model bench at typical took 18 minutes, 1082 s of it in the transistor run, and printed these figures.
+
+| Figure | Model | Transistors | Error |
+|---|---|---|---|
+| start-up | 0.8 us | 0.8 us | 0% |
+| regulated mean | 3.0130 V | 3.0087 V | 0.14% |
+| ripple | 46.5 mV | 41.7 mV | 11.6% |
+| supply current | 0.6037 mA | 0.6058 mA | 0.34% |
+
+The model reads the start-up on the same 25 ns grid of periods as the decks, so a start-up error below one period reads as 0%.
+
 ## Run cost
 
 A profile of the active deck at typical (runs on copies, one thread, with the machine shared) gave 2.1 to 2.5 ms a Newton iteration, 87% of it in device evaluation, over 2,097 equations and 408 PSP transistors (clock driver 168, controller 116, pump 97, comparator 27). At `reltol=1e-4` a 25 ns period takes 637 time points while the pump charges the output and 420 in regulation, with about 5 iterations a point and 30% of points rejected. The points crowd into the 5 ns after each CLK edge. Looser tolerances were tried again on the whole active deck of 4.1 us.
