@@ -168,10 +168,17 @@ proc datasheet::sentence_list {items} {
 }
 
 proc datasheet::number {value} {
+    if {$value == 0} {
+        return 0
+    }
     if {abs($value) >= 100} {
         return [format %.1f $value]
     }
-    return [string trimright [string trimright [format %.4g $value] 0] .]
+    set text [format %.4g $value]
+    if {[string first . $text] >= 0 && [string first e $text] < 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
 }
 
 proc datasheet::limit_text {spec} {
@@ -639,36 +646,111 @@ proc datasheet::build {run readme output} {
     }
 
     # model
-    lappend document "## Model" ""
-    set model_rows {}
-    foreach log [lsort [glob -nocomplain [file join $run spec model * run.log]]] {
-        set corner [file tail [file dirname $log]]
-        foreach line [split [read_text $log] \n] {
-            if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> name value] && [string is double -strict $value]} {
-                lappend model_rows "| $corner | $name | [number $value] |"
+    lappend document "## Model" "" \
+        "The model in model/ is a real-number SystemVerilog model under Verilator with one module a block and the controller as its RTL. Each pump segment moves (Voc - VOUT) / (2 f Rout) at each taken edge and draws a fitted supply charge for it, the comparator decides with its fitted offset and delay, and the divider gives TAP through its ratio and time constant. The model bench fits these parameters at each corner from block runs of the extracted core, then runs the model and the transistors through the same start-up (tb/startup.sp, 100 uA in the active range) and compares them." ""
+    set figures [dict create]
+    foreach corner $corners {
+        foreach name {command.log run.log} {
+            set log [file join $run spec model $corner $name]
+            if {[file isfile $log]} {
+                foreach line [split [read_text $log] \n] {
+                    if {[regexp {^(\w+) = ([-+0-9.eE]+)\s*$} $line -> figure value] && [string is double -strict $value]} {
+                        dict set figures $corner $figure $value
+                    }
+                }
+                break
             }
         }
     }
-    if {[llength $model_rows]} {
-        lappend document "The model bench of the sign-off run printed these figures." "" "| Corner | Figure | Value |" "|---|---|---|" {*}$model_rows ""
+    if {[dict size $figures]} {
+        lappend document "The model bench of the sign-off run ([relative $run]) printed these figures. The model reads its window over 10 us, several beats of its pulse pattern, and the transistors over their last microsecond." "" \
+            "| Corner | Start-up, model and transistors | Error | Mean | Error | Ripple | Error | Supply | Error | Fitted capacity at 3.0 V, active |" \
+            "|---|---|---|---|---|---|---|---|---|---|"
+        foreach corner $corners {
+            if {![dict exists $figures $corner startup_error_pct]} {
+                lappend document "| $corner | no figures | | | | | | | | |"
+                continue
+            }
+            set row [dict get $figures $corner]
+            set cells [list $corner]
+            foreach {figure unit error} {startup_us us startup vout_v V vout ripple_mv mV ripple supply_ma mA supply} {
+                lappend cells "[number [dict get $row model_$figure]] and [number [dict get $row transistor_$figure]] $unit" \
+                    "[format %.2f [dict get $row ${error}_error_pct]]%"
+            }
+            lappend cells "[number [dict get $row capacity_active_ua]] uA"
+            lappend document "| [join $cells { | }] |"
+        }
+        lappend document ""
     } else {
         lappend document "The sign-off run holds no run of the model bench, so the model's start-up error and its errors on the mean, ripple and supply are not given here." ""
     }
+
+    # the model's long records
     set model_records {}
     foreach path [lsort [glob -nocomplain -directory [file join $project doc records] *.csv]] {
         if {[string match "*scripts/model.tcl*" [origin $path]]} {
-            lappend model_records $path
+            lappend model_records [file tail $path]
         }
     }
     if {[llength $model_records] == 0} {
         lappend document "No long record of the model is kept in doc/records yet." ""
+    } else {
+        lappend document "### Long records" "" \
+            "`make records` runs the model from the fits in model/fits through records too long for the transistors, and writes them to doc/records. A cycle mean is the mean of VOUT over 25 ns, one active clock period." ""
     }
-    if {[llength $model_records]} {
-        lappend document "The model's long records are kept in doc/records." "" "| Record | Rows | Written by |" "|---|---|---|"
-        foreach path $model_records {
-            lappend document "| [relative $path] | [llength [read_csv $path]] | [origin $path] |"
+    if {"standby_wake.csv" in $model_records} {
+        set path [file join $project doc records standby_wake.csv]
+        lappend document "After 2 ms in the standby range at 2 uA with segment B parked, at the fast_hot fits (125 C), RANGE rises with the load stepping to 100 uA (doc/records/standby_wake.csv)." "" \
+            "| Figure | Value |" "|---|---|"
+        foreach row [read_csv $path] {
+            lappend document "| [dict get $row figure] | [dict get $row value] |"
         }
         lappend document ""
+    }
+    if {"sleep_wake.csv" in $model_records} {
+        set rows [read_csv [file join $project doc records sleep_wake.csv]]
+        lappend document "Ten sleep and wake sequences at each corner's fits, 100 us in standby and 20 us active, give these droops at the wakes (doc/records/sleep_wake.csv). The recovery is the time until the cycle means are back within 2% of the active mean, and 0 ns means that no cycle mean left that band." "" \
+            "| Corner | Wakes | Lowest standby mean | Lowest VOUT | Largest droop | Longest recovery |" "|---|---|---|---|---|---|"
+        foreach corner $corners {
+            set mine [lmap row $rows {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+            if {[llength $mine] == 0} {
+                continue
+            }
+            set lowest [tcl::mathfunc::min {*}[lmap row $mine {dict get $row lowest_v}]]
+            set droop [tcl::mathfunc::max {*}[lmap row $mine {dict get $row droop_mv}]]
+            set recovery [tcl::mathfunc::max {*}[lmap row $mine {dict get $row recovery_ns}]]
+            set standby [tcl::mathfunc::min {*}[lmap row $mine {dict get $row standby_mean_v}]]
+            lappend document "| $corner | [llength $mine] | [number $standby] V | [number $lowest] V | [number $droop] mV | [number $recovery] ns |"
+        }
+        lappend document ""
+    }
+    if {"load_steps.csv" in $model_records} {
+        set rows [read_csv [file join $project doc records load_steps.csv]]
+        lappend document "A fixed-seed sequence of 200 load steps between 2 and 100 uA, each held for 0.5 to 5 us, in the active range at each corner's fits gives these extremes of VOUT (doc/records/load_steps.csv). The recovery is the time until the cycle means are back within 1% of the mean before the first step, and 0 ns means that no cycle mean left that band." "" \
+            "| Corner | Steps | Lowest VOUT | Highest VOUT | Longest recovery |" "|---|---|---|---|---|"
+        set lows {}
+        foreach corner $corners {
+            set mine [lmap row $rows {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+            if {[llength $mine] == 0} {
+                continue
+            }
+            set low [lmap row $mine {dict get $row lowest_v}]
+            set high [lmap row $mine {dict get $row highest_v}]
+            if {$corner eq "typical"} {
+                set lows [lmap value $low {expr {$value * 1e3}}]
+                set highs [lmap value $high {expr {$value * 1e3}}]
+            }
+            set recovery [tcl::mathfunc::max {*}[lmap row $mine {dict get $row recovery_ns}]]
+            lappend document "| $corner | [llength $mine] | [number [tcl::mathfunc::min {*}$low]] V | [number [tcl::mathfunc::max {*}$high]] V | [number $recovery] ns |"
+        }
+        lappend document ""
+        if {[llength $lows]} {
+            plot::histogram [file join $output datasheet_load_steps.png] [concat $lows $highs] -bins 20 \
+                -title "Lowest and highest VOUT of each load step, typical" -xlabel "VOUT (mV)" \
+                -name "[llength $lows] steps" -note $note
+            lappend document "!\[Load steps\](datasheet_load_steps.png)" "" \
+                "The lowest and highest VOUT of each of the [llength $lows] steps at typical, together." ""
+        }
     }
 
     # open items
