@@ -146,18 +146,23 @@ proc kit::failed {status text} {
 }
 
 # runs the deck run.sp of each folder, jobs at a time, and returns each folder's log, or an empty
-# log for a run that failed
+# log for a run that failed. The shell stays until ngspice ends and then prints its status, so the
+# pipe closes only then, and a long run does not hold up the others.
 proc kit::batch {folders jobs} {
     variable batch
+    variable output
     set batch [dict create running 0 logs {}]
+    set output [dict create]
     set queue $folders
     while {[llength $queue] > 0 || [dict get $batch running] > 0} {
         while {[dict get $batch running] < $jobs && [llength $queue] > 0} {
             set queue [lassign $queue folder]
             set ::env(SPICE_USERINIT_DIR) $folder
             set ::env(PDK) ihp-sg13g2
-            set pipe [open [list | sh -c "cd '$folder' && exec ngspice -b run.sp >run.log 2>&1"] r]
+            set pipe [open [list | sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1; echo status \$?"] r]
+            fconfigure $pipe -blocking 0
             fileevent $pipe readable [list kit::Finish $pipe $folder]
+            dict set output $folder ""
             dict incr batch running
         }
         vwait kit::batch
@@ -167,14 +172,30 @@ proc kit::batch {folders jobs} {
 
 proc kit::Finish {pipe folder} {
     variable batch
-    read $pipe
+    variable output
+    dict append output $folder [read $pipe]
     if {![eof $pipe]} {
         return
     }
+    fconfigure $pipe -blocking 1
     set status [catch {close $pipe}]
-    set channel [open [file join $folder run.log]]
-    set text [read $channel]
-    close $channel
+    if {![regexp {status (\d+)} [dict get $output $folder] -> code] || $code != 0} {
+        set status 1
+    }
+    set text [read_file [file join $folder run.log]]
     dict set batch logs $folder [expr {[failed $status $text] ? "" : $text}]
     dict incr batch running -1
+}
+
+proc kit::read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc kit::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
 }

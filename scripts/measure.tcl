@@ -373,3 +373,14 @@ proc measure::worst {values direction} {
     }
     return $pick
 }
+
+# first crossing of half the enable swing
+proc measure::enable_edge {time enable} {
+    set high [tcl::mathfunc::max {*}$enable]
+    foreach t $time v $enable {
+        if {$v > $high / 2} {
+            return $t
+        }
+    }
+    error "the enable input never rose"
+}

@@ -17,23 +17,12 @@ set folder [lindex [concat [lrange $argv 1 end] [expr {[info exists env(SIGNOFF_
 set run [dict get $runs $name]
 dict with run {}
 
-# first crossing of half the enable swing
-proc enable_edge {time enable} {
-    set high [tcl::mathfunc::max {*}$enable]
-    foreach t $time v $enable {
-        if {$v > $high / 2} {
-            return $t
-        }
-    }
-    error "the enable input never rose"
-}
-
 proc regulation {table period from count settles start_period} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
     set idd [dict get $table idd]
     set iout [dict get $table iout]
-    set start [enable_edge $time [dict get $table v(en)]]
+    set start [measure::enable_edge $time [dict get $table v(en)]]
     set to [expr {$from + $count * $period}]
 
     set figures [dict create]
@@ -68,7 +57,7 @@ proc ready {table start start_period period from count vdd} {
 proc droop {table period from count active_period recovery start_period} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
-    set start [enable_edge $time [dict get $table v(en)]]
+    set start [measure::enable_edge $time [dict get $table v(en)]]
     set switch [expr {$from + $count * $period}]
     set half [expr {[measure::average $time [dict get $table v(vdd)] $from $period $count] / 2}]
 

@@ -32,18 +32,8 @@ proc model::fail {message} {
     exit 1
 }
 
-proc model::read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc model::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} model::read_file {} kit::read_file
+interp alias {} model::write_file {} kit::write_file
 
 # figures that a deck printed as "name = number"
 proc model::figures {text names} {
@@ -216,48 +206,6 @@ proc model::line {xs ys} {
     return [list $a $b]
 }
 
-# runs the deck run.sp of each folder, jobs at a time, and returns each folder's log, or an empty
-# log for a run that failed. The shell stays until ngspice ends and then prints its status, so the
-# pipe closes only then, and a long run does not hold up the others.
-proc model::batch {folders jobs} {
-    variable batch
-    variable output
-    set batch [dict create running 0 logs {}]
-    set output [dict create]
-    set queue $folders
-    while {[llength $queue] > 0 || [dict get $batch running] > 0} {
-        while {[dict get $batch running] < $jobs && [llength $queue] > 0} {
-            set queue [lassign $queue folder]
-            set ::env(SPICE_USERINIT_DIR) $folder
-            set ::env(PDK) ihp-sg13g2
-            set pipe [open [list | sh -c "cd '$folder' && ngspice -b run.sp >run.log 2>&1; echo status \$?"] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list model::Finish $pipe $folder]
-            dict set output $folder ""
-            dict incr batch running
-        }
-        vwait model::batch
-    }
-    return [dict get $batch logs]
-}
-
-proc model::Finish {pipe folder} {
-    variable batch
-    variable output
-    dict append output $folder [read $pipe]
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set status [catch {close $pipe}]
-    if {![regexp {status (\d+)} [dict get $output $folder] -> code] || $code != 0} {
-        set status 1
-    }
-    set text [read_file [file join $folder run.log]]
-    dict set batch logs $folder [expr {[kit::failed $status $text] ? "" : $text}]
-    dict incr batch running -1
-}
-
 # open-loop voltage, output resistance and supply charge per edge of one range, from its levels,
 # and the idle supply with the phase still
 proc model::fit_range {range table} {
@@ -348,7 +296,7 @@ proc model::fit {setting folders {logs ""}} {
     variable units
     variable leak_hot
     if {$logs eq ""} {
-        set logs [batch $folders [dict get $setting jobs]]
+        set logs [kit::batch $folders [dict get $setting jobs]]
     }
     foreach folder $folders {
         if {[dict get $logs $folder] eq ""} {
@@ -537,7 +485,7 @@ proc model::all_fits {jobs} {
         dict set settings $corner blocks [prepare_fits $setting]
         lappend folders {*}[dict get $settings $corner blocks]
     }
-    set logs [batch $folders $jobs]
+    set logs [kit::batch $folders $jobs]
     set results [dict create]
     dict for {corner setting} $settings {
         lassign [fit $setting [dict get $setting blocks] $logs] parameters figures
@@ -795,7 +743,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
                 # the whole circuit runs on one core while the block runs take the other
                 set startup [model::transistor_startup $setting]
                 set blocks [model::prepare_fits $setting]
-                set logs [model::batch [concat [list $startup] $blocks] 2]
+                set logs [kit::batch [concat [list $startup] $blocks] 2]
                 lassign [model::fit $setting $blocks $logs] parameters figures
                 set fits [file join $folder [dict get $setting name].fit]
                 model::write_fit $fits [dict get $setting name] $parameters
@@ -849,7 +797,7 @@ if {[file normalize [info script]] eq [file normalize $::argv0]} {
                 }
                 puts "running tb/startup.sp at [join $chosen {, }], $jobs at a time"
                 flush stdout
-                set logs [model::batch $folders $jobs]
+                set logs [kit::batch $folders $jobs]
                 set rows [dict create]
                 foreach corner $chosen folder $folders {
                     if {[dict get $logs $folder] eq ""} {

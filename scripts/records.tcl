@@ -10,18 +10,8 @@ proc fail {message} {
     exit 1
 }
 
-proc read_file {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+interp alias {} read_file {} kit::read_file
+interp alias {} write_file {} kit::write_file
 
 # spice lines with their continuations joined
 proc logical_lines {text} {
@@ -278,7 +268,7 @@ proc efficiency_figures {folder log} {
     set table [measure::read_table [file join $folder efficiency.dat]]
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
-    set start [enable_edge $time [dict get $table v(en)]]
+    set start [measure::enable_edge $time [dict get $table v(en)]]
 
     set figures [dict create]
     dict set figures vout_v [format %.5g [measure::average $time $vout $from $period $count]]
@@ -326,16 +316,6 @@ proc efficiency_figures {folder log} {
     }
     dict set figures cpu_s [format %.0f $seconds]
     return $figures
-}
-
-proc enable_edge {time enable} {
-    set high [tcl::mathfunc::max {*}$enable]
-    foreach t $time v $enable {
-        if {$v > $high / 2} {
-            return $t
-        }
-    }
-    error "the enable input never rose"
 }
 
 # signoff sim shortens what it prints, so the rows come from the values.csv that it leaves
