@@ -76,8 +76,11 @@ proc droop {table period from count active_period recovery start_period} {
     set end [lindex $time end]
     lassign [measure::lowest $time $vout $switch $end] lowest when
     set settled_from [expr {$end - $recovery * $active_period}]
-    if {$when >= $settled_from} {
-        error "the lowest VOUT falls in the last $recovery periods of the run"
+    # in regulation every trough of the active ripple sits near the lowest, so the lowest may fall
+    # in the last periods only where VOUT no longer falls
+    if {$when >= $settled_from
+            && [catch {measure::settled $time $vout $switch $active_period $settled_from $end 0.02} message]} {
+        error "the lowest VOUT falls in the last $recovery periods of the run, where $message"
     }
     set recovered [measure::average $time $vout $settled_from $active_period $recovery]
     if {abs($recovered - $mean) > 0.02 * $mean} {

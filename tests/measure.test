@@ -372,4 +372,26 @@ test droop-4 {output still falling at the end} -body {
     measure_run droop [droop_case droop.dat 0 1.2 0]
 } -match glob -result {failed: *lowest VOUT falls in the last*}
 
+# after the switch the active ripple of 40 mV has troughs of equal depth, the last 0.1 mV the deepest
+test droop-6 {lowest trough of a regulated ripple in the last periods} -body {
+    set rows {}
+    for {set k 0} {$k <= 150000} {incr k} {
+        set t [expr {$k * 0.1e-9}]
+        set v [expr {3.0 + 0.005 * sin(2 * 3.141592653589793 * $t / 250e-9)}]
+        if {$t > 14e-6} {
+            set v [expr {3.0 + 0.02 * sin(2 * 3.141592653589793 * $t / 25e-9)}]
+            if {$t > 14.9e-6} {
+                set v [expr {$v - 0.0001}]
+            }
+        }
+        set en [expr {$t < 250e-9 ? 0 : 1.2}]
+        lappend rows [list $t $v $en 0 [expr {$t >= 3e-6 ? 1.2 : 0}] 1.2]
+    }
+    set path [write_case droop.dat "time v(vout) v(en) v(xdut.segb) v(ready) v(vdd)" $rows]
+    set output [measure_run droop $path]
+    regexp {droop_mv = (\S+)} $output -> droop
+    regexp {lowest_after_ns = (\S+)} $output -> when
+    list [format %.1f $droop] [expr {$when > 900}]
+} -result {20.1 1}
+
 file delete [file join $cases droop.dat]

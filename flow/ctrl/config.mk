@@ -27,3 +27,6 @@ export FASTROUTE_TCL = $(PROJECT_DIR)/flow/ctrl/fastroute.tcl
 # decap cells are left out, and the fill goes in before detailed routing, where it stays clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(PROJECT_DIR)/flow/ctrl/fill.tcl
+
+# ngspice stalled in the phase flop at the fast corners when it was an sg13g2_dfrbpq_1
+export DONT_USE_CELLS += sg13g2_dfrbpq_1 sg13g2_dfrbpq_2

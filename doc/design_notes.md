@@ -104,6 +104,8 @@ The active deck held EN low for 350 ns, so it restarted from about 2.55 V and ne
 
 At slow_cold the standby start decides above for the first time after about 9 us, and the range switched at 11 us. The switch now comes at 14 us. The droop run (`measure_run.tcl droop`) fails unless segment B is parked and a decision above has been seen at the switch, the standby window from 10 to 14 us passes the settling check, and VOUT is back within 2% of the standby mean over the last ten active periods. `signoff sim` of the droop bench at slow_cold gave 17.1 mV of droop against a standby mean of 3.005 V, with a window drift of -1.6 mV, in 13.5 minutes.
 
+The droop run also failed when its lowest VOUT fell in the last ten active periods, to catch a droop that was still deepening when the run ended. In the `.ci/run` of commit ec69dff the droop at fast_cold was 12 mV, no deeper than the troughs of the active ripple, and the run failed because its deepest trough (2.9881 V, within 0.1 mV of those at 14.6 and 14.7 us) happened to come last. The lowest may now fall in the last ten periods only where their cycle means pass the settling check, and the unit test `droop-6` holds such a regulated ripple while `droop-4` still fails a falling output.
+
 ## Probes on nets
 
 The flat extraction renumbers devices, so `@n...[vth]` and `@n...[ids]` fail on the drawn array, and signoff does not rename a probe of a net inside a leaf cell of the array (`v(xpump.xarray.xs1a.gna)` gave "no such vector" on the extraction, where the net is `xs1a_gna`). The boosted gates are therefore pins of pump_unit, named by the array (S1A_GNA and so on), which gives them the same name on the schematic and on the extraction. The switches bench reads each threshold from a reference switch of the same size whose terminals are copies of the switch's own nodes, so the copies draw nothing from the pump. At slow_cold the margin read 302.4 mV both ways on the schematic. The returned charge is read through a 0 V source in series with the array's output pin. That current also carries the displacement charge of the output junctions and the charge that one PMOS returns while another delivers, so the figure differs from the first circuit's per-channel figure, which read 2.3 to 2.8%. `make sim RANGE=act CORNER=tt TEMP=25` gave 6.5% and `CORNER=ss TEMP=-40` 7.5%.
@@ -137,13 +139,17 @@ The controller is `rtl/ctrl.sv`, eight flip-flops in all. PHASE toggles on BELOW
 
 ## Controller flow
 
-`make flow` runs the OpenROAD flow scripts on `flow/ctrl/config.mk` at the slow and fast corners with the 5% derate of the constraints, then the kit's KLayout DRC deck on the routed GDS. It gave 0.147 ns of setup slack, 0.116 ns of hold slack and no routing, antenna, placement or DRC violation, with 35 cells (8 sg13g2_dfrbpq_1), in about a minute. The flow's own `make lvs` fails as installed and is not used. The DRC deck runs without its density rules, which the chip's fill decides for a block this small.
+`make flow` runs the OpenROAD flow scripts on `flow/ctrl/config.mk` at the slow and fast corners with the 5% derate of the constraints, then the kit's KLayout DRC deck on the routed GDS. It gave 0.123 ns of setup slack, 0.070 ns of hold slack and no routing, antenna, placement or DRC violation, with 34 cells (8 sg13g2_dfrbp_1), in about a minute and a half. The flow's own `make lvs` fails as installed and is not used. The DRC deck runs without its density rules, which the chip's fill decides for a block this small.
 
 The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER_PORTS`) turned ENI into a plain assignment of EN in the routed Verilog, which the SPICE writer could not express as a cell, so the buffers stay. `scripts/flow_spice.tcl` writes the routed Verilog as kit-cell instances into `build/netlist/ctrl.spice`, which `spice/tollgatepump.spice` includes.
 
+## Controller flops in the whole circuit
+
+In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run.
+
 ## Controller supply
 
-The routed controller draws 28.3 uA at typical in its block bench (`tb/ctrl.sp`, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic. Six of its flops and the clock tree of three buffers see every strobe. The earlier hand-placed netlist had one flop on the strobe. The miss stays in the pending list.
+The routed controller draws 29.0 uA at typical in its block bench (`tb/ctrl.sp`, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic. Six of its flops and the clock tree of three buffers see every strobe. The earlier hand-placed netlist had one flop on the strobe. The miss stays in the pending list.
 
 ## READY in the whole-circuit decks
 
@@ -165,6 +171,8 @@ The model bench (`scripts/model.tcl model`) fits at its corner, runs the model a
 | supply current | 0.6037 mA | 0.6058 mA | 0.34% |
 
 The model reads the start-up on the same 25 ns grid of periods as the decks, so a start-up error below one period reads as 0%.
+
+The first `make model` stopped at slow_cold, because the model's cycle means drifted by 8.8 mV across its window of 1.5 to 2.5 us, against the 6 mV that the settling check allows. A run of the model to 8 us showed a sawtooth of about 9 mV with a period of 2 us rather than a settling. At slow_cold a taken edge lifts VOUT by about 20 mV and the load takes about 10 mV between strobes, so the pattern of taken edges is close to one in two, and its phase against the threshold slides slowly and wraps. The same sawtooth remained with the divider's fast ratio set to its dc ratio and with the pump's internal charge removed. The model has no noise to break the pattern up, so it now runs to 12.5 us and reads its figures over the last 10 us, several beats, while the transistors keep their last microsecond. With that window the model's start-up, run by `model::model_startup` on the fits of that `make model`, drifted by 0.2 to 1.8 mV at the four corners.
 
 ## Run cost
 
