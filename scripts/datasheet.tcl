@@ -521,10 +521,16 @@ proc datasheet::build {run readme output} {
     foreach {name bench file column from to title legend} $waveforms {
         set series {}
         set sources {}
+        set short {}
         foreach corner $corners {
             set path [file join $run spec $bench $corner $file]
             if {[file isfile $path]} {
-                lappend series [list $corner {*}[waveform $path $column $from $to]]
+                # a run that stopped early leaves a waveform that ends before the window
+                if {[catch {waveform $path $column $from $to} points]} {
+                    lappend short $corner
+                    continue
+                }
+                lappend series [list $corner {*}$points]
                 lappend sources [relative $path]
             }
         }
@@ -541,8 +547,9 @@ proc datasheet::build {run readme output} {
             continue
         }
         plot::lines [file join $output datasheet_$name.png] $series -title $title -xlabel "time (us)" -ylabel "VOUT (V)" -legend $legend -note $note
+        set missing [expr {[llength $short] ? " The waveform of [join $short {, }] ends before this window, as that run stopped early." : ""}]
         lappend document "!\[$title\](datasheet_$name.png)" "" \
-            "$title, from [join $sources {, }]." ""
+            "$title, from [join $sources {, }].$missing" ""
     }
 
     # efficiency
