@@ -145,7 +145,7 @@ The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER
 
 ## Controller flops in the whole circuit
 
-In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run.
+In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run. The `.ci/run` of commit a121fc3, with these flops, still stopped at fast_cold. The active run stopped at 750 ns in the PHASE flop (now an sg13g2_dfrbp_1) and the droop run at 2.50 us in the substrate diode of a stage-2 isolbox, each again at the start of a strobe. Three changes of the circuit (a larger flop, a buffered clock, another flop cell) each moved the stop without removing it, so the macro's simulator options now take a reltol of 5e-5 in place of 1e-4. On the copy of the active deck at fast_cold it ran through the 560 ns in 434 s, against 339 to 383 s for the runs at 1e-4 that got through, so it costs about a fifth more time.
 
 ## Controller supply
 
