@@ -21,19 +21,20 @@ The pump array and the comparator are the drawn core. Each has a configuration o
 <!-- make datasheet: results begin -->
 <!-- make datasheet: results end -->
 
-The standby supply, which the specification holds at typical only, was 18.8 uA at slow_cold, 20.6 uA at fast_cold and 33.1 uA at fast_hot in the same run, over the plan's 20 uA at the fast corners. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run.
+The table above is written by `make datasheet` from the last sign-off run, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was not run at typical, not run at slow_cold, not run at fast_cold and not run at fast_hot in the `.ci/run` of commit 7136d00. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 276 uA | 184 uA | 377 uA | 376 uA |
-| charge returned through the array's output pin (`returned_pct`) | at most 2% | 5.73% | 6.93% | 4.59% | 4.66% |
-| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.08% | 2.71% | 1.66% | 2.08% |
-| largest hv VGS through start-up, disable and restart (`hv_vgs_v`) | 3.3 V | 2.35 V | 2.82 V | 2.54 V | 2.28 V |
-| largest hv VGD (`hv_vgd_v`) | 3.3 V | 3.12 V | 3.15 V | 3.20 V | 3.24 V |
-| VOUT and stage-3 input when EN rises again | below 0.7 V | 0.2 mV, 0.72 V | 0.1 mV, 0.82 V | 0.2 mV, 0.83 V | 0.6 mV, 0.57 V |
-| driver outputs beyond their rails (`lv_overshoot_mv`) | | 117 mV | 183 mV | 104 mV | 82 mV |
-| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.36 ns | 0.57 ns | 0.24 ns | 0.27 ns |
-| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 2.59 ns | 3.89 ns | 1.73 ns | 2.38 ns |
+| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 276 uA | not run | 377 uA | 376 uA |
+| charge returned through the array's output pin (`returned_pct`) | at most 2% | 5.71% | not run | 4.57% | 4.65% |
+| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.07% | not run | 1.65% | 2.07% |
+| largest hv VGS through start-up, disable and restart (`hv_vgs_v`) | 3.3 V | 2.20 V | not run | 2.53 V | 2.37 V |
+| largest hv VGD (`hv_vgd_v`) | 3.3 V | 3.05 V | not run | 3.21 V | 3.31 V |
+| VOUT and stage-3 input when EN rises again | below 0.7 V | 0.2 mV, 0.73 V | not run | 0.2 mV, 0.83 V | 0.6 mV, 0.57 V |
+| driver outputs beyond their rails (`lv_overshoot_mv`) |  | 98 mV | not run | 104 mV | 82 mV |
+| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.36 ns | not run | 0.24 ns | 0.27 ns |
+| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 2.77 ns | not run | 1.80 ns | 2.54 ns |
+| READY from EN (`ready_us`), VOUT then within 2% of its mean (`ready_in_band`) |  | 0.85 us, yes | not run | 0.69 us, yes | 0.70 us, yes |
 
 The returned charge is now read through a 0 V source at the array's output pin, so it carries the output junctions' displacement charge as well; it and the junction charge exceed their 2% budgets and stay open in `signoff/pending` and the design notes. `make mc` gave 2.24 mV of comparator offset sigma and 11.0 mV of divider sigma at VOUT on the schematic, so the regulated VOUT lies within 2.952 to 3.047 V at 3 sigma. `make pex RANGE=act CORNER=tt TEMP=25` gave 3.007 and 3.008 V, 44.4 and 41.6 mV, 0.8 us in both and 0.550 and 0.590 mA on the schematic and the extraction.
 

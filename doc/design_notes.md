@@ -16,7 +16,7 @@ The boosted gates and the cross-coupled restore pairs have no DC path while the 
 
 ## Simulator tolerances
 
-With `reltol=1e-3` or `5e-4` the whole-circuit runs stopped at random points with "timestep too small", most often in the ring-to-substrate diode of a stage-2 tub (a kit diode with a series resistance and no capacitance of its own) and sometimes at the first node of the netlist, which is where ngspice reports a solution that has gone to NaN. A 30-sample comparator run lost 2 samples the same way. `reltol=1e-4` carried the whole macro through its first microsecond but doubles the run time. The options now are `method=gear reltol=5e-4 vntol=1e-5 abstol=1e-11 gmin=1e-11 rshunt=1e12`. The absolute tolerances of 10 uV and 10 pA and the junction shunt of 10 pS (30 pA at 3 V on each junction) are far below the millivolts and microamps that the figures resolve, and the failing comparator sample passed with them, within 0.2 mV of its result at `reltol=1e-4`.
+With `reltol=1e-3` or `5e-4` the whole-circuit runs stopped at random points with "timestep too small", most often in the ring-to-substrate diode of a stage-2 tub (a kit diode with a series resistance and no capacitance of its own) and sometimes at the first node of the netlist, which is where ngspice reports a solution that has gone to NaN. A 30-sample comparator run lost 2 samples the same way. `reltol=1e-4` carried the whole macro through its first microsecond but doubles the run time. The options were then set to `method=gear reltol=5e-4 vntol=1e-5 abstol=1e-11 gmin=1e-11 rshunt=1e12`, and reltol was later tightened to 1e-4 (Run cost) and to 5e-5 (Controller flops in the whole circuit). The absolute tolerances of 10 uV and 10 pA and the junction shunt of 10 pS (30 pA at 3 V on each junction) are far below the millivolts and microamps that the figures resolve, and the failing comparator sample passed with them, within 0.2 mV of its result at `reltol=1e-4`.
 
 ## Forward-biased tub at start-up
 
@@ -145,7 +145,7 @@ The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER
 
 ## Controller flops in the whole circuit
 
-In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run. The `.ci/run` of commit a121fc3, with these flops, still stopped at fast_cold. The active run stopped at 750 ns in the PHASE flop (now an sg13g2_dfrbp_1) and the droop run at 2.50 us in the substrate diode of a stage-2 isolbox, each again at the start of a strobe. Three changes of the circuit (a larger flop, a buffered clock, another flop cell) each moved the stop without removing it, so the macro's simulator options now take a reltol of 5e-5 in place of 1e-4. On the copy of the active deck at fast_cold it ran through the 560 ns in 434 s, against 339 to 383 s for the runs at 1e-4 that got through, so it costs about a fifth more time.
+In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run. The `.ci/run` of commit a121fc3, with these flops, still stopped at fast_cold. The active run stopped at 750 ns in the PHASE flop (now an sg13g2_dfrbp_1) and the droop run at 2.50 us in the substrate diode of a stage-2 isolbox, each again at the start of a strobe. Three changes of the circuit (a larger flop, a buffered clock, another flop cell) each moved the stop without removing it, so the macro's simulator options now take a reltol of 5e-5 in place of 1e-4. On the copy of the active deck at fast_cold it ran through the 560 ns in 434 s, against 339 to 383 s for the runs at 1e-4 that got through, so it costs about a fifth more time. The whole runs cost far more. In the `.ci/run` of commit 7136d00 every droop run and the active runs at typical, fast_cold and fast_hot ran through (fast_cold included), but they took 36 to 41 minutes (droop) and 53 to 59 minutes (active), against 21 to 23 and 34 to 36 minutes at 1e-4 in the run of commit ec69dff, and the active run at slow_cold reached its 60-minute limit and was stopped. That CI run therefore failed, and the stall at fast_cold still needs a remedy that costs less time (see Open items).
 
 ## Controller supply
 
@@ -174,6 +174,10 @@ The model reads the start-up on the same 25 ns grid of periods as the decks, so 
 
 The first `make model` stopped at slow_cold, because the model's cycle means drifted by 8.8 mV across its window of 1.5 to 2.5 us, against the 6 mV that the settling check allows. A run of the model to 8 us showed a sawtooth of about 9 mV with a period of 2 us rather than a settling. At slow_cold a taken edge lifts VOUT by about 20 mV and the load takes about 10 mV between strobes, so the pattern of taken edges is close to one in two, and its phase against the threshold slides slowly and wraps. The same sawtooth remained with the divider's fast ratio set to its dc ratio and with the pump's internal charge removed. The model has no noise to break the pattern up, so it now runs to 12.5 us and reads its figures over the last 10 us, several beats, while the transistors keep their last microsecond. With that window the model's start-up, run by `model::model_startup` on the fits of that `make model`, drifted by 0.2 to 1.8 mV at the four corners.
 
+## Records outside CI
+
+`doc/records` holds runs too long for CI, each with the command that wrote it in its first line. The efficiency record (`tclsh scripts/records.tcl efficiency 25 50 100 150 -jobs 4`) and the schematic record at typical (`tclsh scripts/records.tcl schematic typical -jobs 3`) were run with an earlier netlist of the controller and reltol=1e-4, before the changes of Controller flops in the whole circuit, and were not run again. The mismatch samples come from `make mc`.
+
 ## Run cost
 
 A profile of the active deck at typical (runs on copies, one thread, with the machine shared) gave 2.1 to 2.5 ms a Newton iteration, 87% of it in device evaluation, over 2,097 equations and 408 PSP transistors (clock driver 168, controller 116, pump 97, comparator 27). At `reltol=1e-4` a 25 ns period takes 637 time points while the pump charges the output and 420 in regulation, with about 5 iterations a point and 30% of points rejected. The points crowd into the 5 ns after each CLK edge. Looser tolerances were tried again on the whole active deck of 4.1 us.
@@ -199,18 +203,33 @@ The sign-off run of `.ci/run` on a clean clone (commit 636d818, 8 cores) took 39
 
 `make sim RANGE=act CORNER=ss TEMP=-40` took 20.5 minutes on the schematic with the machine shared. `make pex RANGE=act CORNER=tt TEMP=25` ran its two views side by side in 23 minutes during the sign-off run, and then hung, because it waited for a background process that it had not reaped. It now waits by closing that process's pipe. Its figures were read from its two run folders with `measure_run.tcl`: 3.0069 and 3.0083 V, 44.4 and 41.6 mV of ripple, 0.8 us of start-up in both, and 0.550 and 0.590 mA on the schematic and the extraction. The corrected script, run again on a clean clone of commit fbd5c04, printed the same figures side by side after 21 minutes. `make mc JOBS=4` on the same clone printed 2.25 mV of comparator sigma, 11.0 mV of divider sigma at VOUT and a regulated VOUT of 2.952 to 3.047 V at 3 sigma.
 
+## Run cost of the routed controller
+
+The routed controller raised the transistor count of the macro from 408 to 692, since its 34 kit cells hold 400 transistors against the 116 of the hand-placed netlist (eight flops of 34 transistors in place of three). The `.ci/run` of commit ec69dff, at reltol=1e-4 with the sg13g2_dfrbpq_1 netlist, took 60 minutes with the fast_cold runs stopped early. Its other whole-circuit runs took these times, each on one core with eight runs side by side.
+
+| Bench | typical | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|
+| active (4.1 us) | 35.8 min | 36.0 min | stopped at 4.6 min | 34.2 min |
+| standby (13.1 us) | 22.0 min | 25.4 min | stopped at 2.9 min | 20.6 min |
+| droop (15 us) | 21.2 min | 23.3 min | 21.1 min | stopped at 12.6 min |
+| model, with its 2.5 us start-up | 23.7 min | 24.4 min | stopped at 8.7 min | 22.0 min |
+
+At reltol=5e-5 (commit 7136d00) the droop runs took 36.1 to 40.8 minutes and the active runs 52.8 to 59.4 minutes, and the active run at slow_cold was stopped at its 60-minute limit. Sixteen whole-circuit runs in two rounds of eight at that cost take more than the 90 minutes that CI may take.
+
 ## Open items
 
-These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a command is named.
+These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
 
 | Item | Figure | Budget | Cause or state |
 |---|---|---|---|
 | charge returned through the array's output pin | 4.6 to 6.9% in the active range | 2% | the pin current also carries the displacement charge of the output junctions; not traced to an edge |
 | substrate PNP collector charge | 1.7 to 2.7% in the active range, 2.1 to 3.7% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
+| largest hv gate-to-drain voltage | 3.31 V at fast_hot in the active deck (commit 7136d00) | 3.3 V rating | 3.24 V in the run of commit 636d818; not traced yet |
 | driver outputs beyond their rails | up to 183 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
-| standby supply at fast_hot | 33.1 uA | 20 uA | in a run of a copy of the standby deck at fast_hot with a sense source on each block's supply, the clock driver drew 23.7 of 31.0 uA; its plate drivers and strobe path leak at 125 C |
+| standby supply at fast_hot | 35.7 uA with the routed controller (commit ec69dff) | 20 uA | in a run of a copy of the standby deck at fast_hot with a sense source on each block's supply, the clock driver drew 23.7 of 31.0 uA; its plate drivers and strobe path leak at 125 C |
 | comparator supply | 37.6 uA at 40 MHz at typical, extracted | 40 uA with the clock driver | wiring of the mirrored layout and the neutralizing devices |
 | charge of one active pulse at fast_hot | 5.81 pC in the first circuit | 5.7 pC | not measured again |
-| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gives 3.89 ns at slow_cold in regulation with the extracted comparator |
-| whole-circuit run time | 13.3 to 24.6 minutes a run | 15 minutes (plan 5) | see Run cost |
-| run time of `.ci/run` | 39.7 minutes on 8 cores | 30 minutes | two rounds of whole-circuit runs of up to 25 minutes |
+| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gave 4.04 ns at slow_cold in regulation with the extracted comparator and the routed controller (commit ec69dff) |
+| whole-circuit run time | 20.6 to 36.0 minutes a run at reltol=1e-4, 36.1 to over 60 minutes at 5e-5 (commit 7136d00) | 15 minutes (plan 5) | see Run cost of the routed controller |
+| run time of `.ci/run` | 60 minutes at reltol=1e-4 with the fast_cold runs stopped early (commit ec69dff), over 90 minutes at 5e-5 | 30 minutes, and at most 90 | two rounds of whole-circuit runs of up to 60 minutes |
+| whole-circuit runs at fast_cold | stop with "timestep too small" at reltol=1e-4 (commits ec69dff and a121fc3) | run through | reltol=5e-5 runs through but costs 1.8 times the time; see Controller flops in the whole circuit |
