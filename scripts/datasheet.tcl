@@ -230,7 +230,7 @@ proc datasheet::results_table {specs lookup} {
             }
             set value [{*}$lookup $spec $corner]
             if {$value eq ""} {
-                lappend cells "not run"
+                lappend cells "no value"
                 continue
             }
             set margin [margin $spec $value]
@@ -420,7 +420,7 @@ proc datasheet::build {run readme output} {
         error "[relative $values_path]: no such file, although the run has a report"
     }
     set table [results_table $specs [list datasheet::signoff_value $values]]
-    set summary "[run_sentence $run $info] Rows with one figure are held at one corner by the specification. A margin is the distance to the nearer limit, in the row's unit.\n\n$table"
+    set summary "[run_sentence $run $info] Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.\n\n$table"
 
     set netlists [dict create]
     dict for {row byCorner} $values {

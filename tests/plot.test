@@ -132,13 +132,13 @@ test datasheet-margin-1 {the margin is to the nearer limit, on either side} -bod
         [datasheet::number [datasheet::margin $spec 3.2]]
 } -result {0.142 0.05 -0.05}
 
-test datasheet-table-1 {each corner, a missed value, a row not run, and the least margin} -body {
+test datasheet-table-1 {each corner, a missed value, a row with no value, and the least margin} -body {
     set values [datasheet::read_values [file join $here cases values.csv]]
     datasheet::results_table [only {ripple startup supply_active}] [list datasheet::signoff_value $values]
 } -result {| Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
 | ripple | at most 100 mV | 41.6 mV | 32 mV | 104.5 mV (missed) | 53.7 mV | -4.5 mV |
-| startup | at most 4 us | not run | not run | not run | not run |  |
+| startup | at most 4 us | no value | no value | no value | no value |  |
 | supply_active | at most 1.0 mA | 0.59 mA |  |  |  | 0.41 mA |}
 
 test datasheet-readme-1 {the results go between the markers, and a readme without them fails} -body {

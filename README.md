@@ -19,9 +19,35 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
 <!-- make datasheet: results begin -->
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-22 16:32 UTC with the verdict FAIL. The commit it ran on cannot be read, since 8 of its inputs differ from the files of this tree. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+
+| Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
+|---|---|---|---|---|---|---|
+| vout_mean | 2.85 to 3.15 V | no value | no value | no value | no value |  |
+| ripple | at most 100 mV | no value | no value | no value | no value |  |
+| startup | at most 4 us | no value | no value | no value | no value |  |
+| droop | at most 150 mV | no value | no value | no value | no value |  |
+| supply_active | at most 1.0 mA | 0.6059 mA |  |  |  | 0.3941 mA |
+| supply_standby | at most 25 uA | 21.56 uA |  |  |  | 3.438 uA |
+| comparator_offset | sigma at most 5 mV | 1.968 mV |  |  |  | 3.032 mV |
+| model_startup | at most 15 % | no value | no value | no value | no value |  |
+| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1417 V |
+| regulation_standby | 2.85 to 3.15 V | no value | no value | no value | no value |  |
+| divider_current | at most 1.0 uA | 0.528 uA | 0.3655 uA | 0.6073 uA | 0.8869 uA | 0.1131 uA |
+| switch_margin | at least 100 mV |  | 302.9 mV |  |  | 202.9 mV |
+| logic_bench | at most 0 | 0 |  |  |  | 0 |
+| logic_reset | at most 0 | 0 |  |  |  | 0 |
+| flow_setup_slack | at least 0 ns | 0.1467 ns |  |  |  | 0.1467 ns |
+| flow_hold_slack | at least 0 ns | 0.1164 ns |  |  |  | 0.1164 ns |
+| flow_violations | at most 0 | 0 |  |  |  | 0 |
+| efficiency (stretch) | at least 40 % | 41.38 % |  |  |  | 1.378 % |
+| comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.968 mV |  |  |  | 1.032 mV |
+| divider_ratio_flat (project) | at most 0.25 % | 0.01452 % | 0.2062 % | 0.1866 % | 0.1969 % | 0.04378 % |
+| divider_mismatch (project) | sigma at most 15 mV | 11.04 mV |  |  |  | 3.957 mV |
+| fitted_capacity (project) | at least 165 uA |  | 197.9 uA |  |  | 32.91 uA |
 <!-- make datasheet: results end -->
 
-The table above is written by `make datasheet` from the last sign-off run, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was not run at typical, not run at slow_cold, not run at fast_cold and not run at fast_hot in the `.ci/run` of commit 7136d00. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
+The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit ec69dff (reltol=1e-4), in which the runs at fast_cold stopped early, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was not run at typical, not run at slow_cold, not run at fast_cold and not run at fast_hot in the `.ci/run` of commit 7136d00. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
