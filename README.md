@@ -47,7 +47,7 @@ Every figure in this table comes from the sign-off run in `build/signoff/tollgat
 | fitted_capacity (project) | at least 165 uA |  | 197.9 uA |  |  | 32.91 uA |
 <!-- make datasheet: results end -->
 
-The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit ec69dff (reltol=1e-4), in which the runs at fast_cold stopped early, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was not run at typical, not run at slow_cold, not run at fast_cold and not run at fast_hot in the `.ci/run` of commit 7136d00. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
+The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit ec69dff (reltol=1e-4), in which the runs at fast_cold stopped early, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 20.95 uA at typical in the `.ci/run` of commit 7136d00 (reltol=5e-5), whose standby runs at the other corners had not ended when these figures were read, and 20.3 uA at slow_cold and 35.7 uA at fast_hot in the run of commit ec69dff. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
