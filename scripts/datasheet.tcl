@@ -710,14 +710,14 @@ proc datasheet::build {run readme output} {
         lappend document "Ten sleep and wake sequences at each corner's fits, 100 us in standby and 20 us active, give these droops at the wakes (doc/records/sleep_wake.csv). The recovery is the time until the cycle means are back within 2% of the active mean, and 0 ns means that no cycle mean left that band." "" \
             "| Corner | Wakes | Lowest standby mean | Lowest VOUT | Largest droop | Longest recovery |" "|---|---|---|---|---|---|"
         foreach corner $corners {
-            set mine [lmap row $rows {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+            set mine [corner_rows $rows $corner]
             if {[llength $mine] == 0} {
                 continue
             }
-            set lowest [tcl::mathfunc::min {*}[lmap row $mine {dict get $row lowest_v}]]
-            set droop [tcl::mathfunc::max {*}[lmap row $mine {dict get $row droop_mv}]]
-            set recovery [tcl::mathfunc::max {*}[lmap row $mine {dict get $row recovery_ns}]]
-            set standby [tcl::mathfunc::min {*}[lmap row $mine {dict get $row standby_mean_v}]]
+            set lowest [extreme min $mine lowest_v]
+            set droop [extreme max $mine droop_mv]
+            set recovery [extreme max $mine recovery_ns]
+            set standby [extreme min $mine standby_mean_v]
             lappend document "| $corner | [llength $mine] | [number $standby] V | [number $lowest] V | [number $droop] mV | [number $recovery] ns |"
         }
         lappend document ""
@@ -728,7 +728,7 @@ proc datasheet::build {run readme output} {
             "| Corner | Steps | Lowest VOUT | Highest VOUT | Longest recovery |" "|---|---|---|---|---|"
         set lows {}
         foreach corner $corners {
-            set mine [lmap row $rows {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+            set mine [corner_rows $rows $corner]
             if {[llength $mine] == 0} {
                 continue
             }
@@ -738,7 +738,7 @@ proc datasheet::build {run readme output} {
                 set lows [lmap value $low {expr {$value * 1e3}}]
                 set highs [lmap value $high {expr {$value * 1e3}}]
             }
-            set recovery [tcl::mathfunc::max {*}[lmap row $mine {dict get $row recovery_ns}]]
+            set recovery [extreme max $mine recovery_ns]
             lappend document "| $corner | [llength $mine] | [number [tcl::mathfunc::min {*}$low]] V | [number [tcl::mathfunc::max {*}$high]] V | [number $recovery] ns |"
         }
         lappend document ""
@@ -766,6 +766,15 @@ proc datasheet::build {run readme output} {
 
     # the readme carries the same table between its markers
     write_text $readme [replace_section $readme_text $summary]
+}
+
+# the rows of one corner in a record, and the least or largest of one column of them
+proc datasheet::corner_rows {rows corner} {
+    return [lmap row $rows {expr {[dict get $row corner] eq $corner ? $row : [continue]}}]
+}
+
+proc datasheet::extreme {which rows column} {
+    return [tcl::mathfunc::$which {*}[lmap row $rows {dict get $row $column}]]
 }
 
 # the powers of doc/records/efficiency.csv against the equation's terms, each as a share of the supply
