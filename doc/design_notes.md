@@ -226,6 +226,17 @@ The routed controller raised the transistor count of the macro from 408 to 692, 
 
 At reltol=5e-5 (commit 7136d00) the droop runs took 36.1 to 40.8 minutes and the active runs 52.8 to 59.4 minutes, and the active run at slow_cold was stopped at its 60-minute limit. Sixteen whole-circuit runs in two rounds of eight at that cost take more than the 90 minutes that CI may take.
 
+With reltol=1e-4 and gmin=1e-12, the `.ci/run` of commit cfbbbbc on a clean clone ran every whole-circuit run through and ended SIGNOFF PASS after 83 minutes. Its runs took these times. The four model benches each ran their block fits two at a time beside the other runs, so the machine held up to thirteen simulations on eight cores while they fitted, and every run here is slower than in the run of commit ec69dff.
+
+| Bench | typical | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|
+| active (4.1 us) | 41.8 min | 45.4 min | 41.0 min | 38.3 min |
+| standby (13.1 us) | 32.4 min | 36.0 min | 34.2 min | 31.6 min |
+| droop (15 us) | 27.5 min | 28.4 min | 26.6 min | 26.1 min |
+| model, with its 2.5 us start-up | 32.4 min | 33.6 min | 31.6 min | 30.0 min |
+
+The active and droop runs made the first round. The standby runs followed the droop runs and the model benches, and took the run to 83 minutes, against the 30 minutes that it aims at. The whole-circuit runs alone hold about 540 core-minutes, so eight cores need more than an hour for them however they are ordered. A shorter active deck is the next step. In the sign-off runs of commits ec69dff, 7136d00 and cfbbbbc, the cycle means of a 40-period window from 1.5 us drifted by at most 3.1 mV at every corner and their mean stayed within 0.9 mV of the window from 2.25 us, so the active window may start at 1.5 us and the deck may end 0.75 us earlier. That change has not been run.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
@@ -234,12 +245,11 @@ These misses stand after the sign-off run of `.ci/run` on commit 636d818, with t
 |---|---|---|---|
 | charge returned through the array's output pin | 4.6 to 6.9% in the active range | 2% | the pin current also carries the displacement charge of the output junctions; not traced to an edge |
 | substrate PNP collector charge | 1.7 to 2.7% in the active range, 2.1 to 3.7% in standby | 2% | the plan adds n-well and tub selectors past 2%, not built yet |
-| largest hv gate-to-drain voltage | 3.31 V at fast_hot in the active deck (commit 7136d00) | 3.3 V rating | 3.24 V in the run of commit 636d818; not traced yet |
+| largest hv gate-to-drain voltage | 3.24 V at fast_hot in the active run of commit cfbbbbc, 3.31 V at reltol=5e-5 (commit 7136d00) | 3.3 V rating | the tighter run resolves the peak better; not traced yet |
 | driver outputs beyond their rails | up to 183 mV at slow_cold | within VDD | coupling from the flying and boost capacitors into the plate and phase lines |
-| standby supply at fast_hot | 35.7 uA with the routed controller (commit ec69dff) | 20 uA | in a run of a copy of the standby deck at fast_hot with a sense source on each block's supply, the clock driver drew 23.7 of 31.0 uA; its plate drivers and strobe path leak at 125 C |
+| standby supply at fast_hot | 35.8 uA with the routed controller (commit cfbbbbc) | 20 uA | in a run of a copy of the standby deck at fast_hot with a sense source on each block's supply, the clock driver drew 23.7 of 31.0 uA; its plate drivers and strobe path leak at 125 C |
 | comparator supply | 37.6 uA at 40 MHz at typical, extracted | 40 uA with the clock driver | wiring of the mirrored layout and the neutralizing devices |
 | charge of one active pulse at fast_hot | 5.81 pC in the first circuit | 5.7 pC | not measured again |
-| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gave 4.04 ns at slow_cold in regulation with the extracted comparator and the routed controller (commit ec69dff) |
-| whole-circuit run time | 20.6 to 36.0 minutes a run at reltol=1e-4, 36.1 to over 60 minutes at 5e-5 (commit 7136d00) | 15 minutes (plan 5) | see Run cost of the routed controller |
-| run time of `.ci/run` | 60 minutes at reltol=1e-4 with the fast_cold runs stopped early (commit ec69dff), over 90 minutes at 5e-5 | 30 minutes, and at most 90 | two rounds of whole-circuit runs of up to 60 minutes |
-| whole-circuit runs at fast_cold | stop with "timestep too small" at reltol=1e-4 (commits ec69dff and a121fc3) | run through | reltol=5e-5 runs through but costs 1.8 times the time; see Controller flops in the whole circuit |
+| clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gave 4.05 ns at slow_cold in regulation with the extracted comparator and the routed controller (commit cfbbbbc) |
+| whole-circuit run time | 26.1 to 45.4 minutes a run on one core with the machine full (commit cfbbbbc) | 15 minutes (plan 5) | see Run cost of the routed controller |
+| run time of `.ci/run` | 83 minutes on 8 cores (commit cfbbbbc) | 30 minutes, and at most 90 | about 540 core-minutes of whole-circuit runs; see Run cost of the routed controller |
