@@ -19,48 +19,48 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
 <!-- make datasheet: results begin -->
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-22 16:32 UTC with the verdict FAIL. The commit it ran on cannot be read, since 8 of its inputs differ from the files of this tree. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit 5af7793. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | no value | no value | no value | no value |  |
-| ripple | at most 100 mV | no value | no value | no value | no value |  |
-| startup | at most 4 us | no value | no value | no value | no value |  |
-| droop | at most 150 mV | no value | no value | no value | no value |  |
-| supply_active | at most 1.0 mA | 0.6059 mA |  |  |  | 0.3941 mA |
-| supply_standby | at most 25 uA | 21.56 uA |  |  |  | 3.438 uA |
+| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 0.1379 V |
+| ripple | at most 100 mV | 41.45 mV | 31.96 mV | 54.83 mV | 53.62 mV | 45.17 mV |
+| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.925 us |
+| droop | at most 150 mV | 15.01 mV | 24.58 mV | 14.72 mV | 16 mV | 125.4 mV |
+| supply_active | at most 1.0 mA | 0.6063 mA |  |  |  | 0.3937 mA |
+| supply_standby | at most 25 uA | 20.89 uA |  |  |  | 4.111 uA |
 | comparator_offset | sigma at most 5 mV | 1.968 mV |  |  |  | 3.032 mV |
-| model_startup | at most 15 % | no value | no value | no value | no value |  |
-| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1417 V |
-| regulation_standby | 2.85 to 3.15 V | no value | no value | no value | no value |  |
+| model_startup | at most 15 % | 0 % | 2.326 % | 3.846 % | 0 % | 11.15 % |
+| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1421 V |
+| regulation_standby | 2.85 to 3.15 V | 3 V | 3.001 V | 2.999 V | 3.001 V | 0.149 V |
 | divider_current | at most 1.0 uA | 0.528 uA | 0.3655 uA | 0.6073 uA | 0.8869 uA | 0.1131 uA |
-| switch_margin | at least 100 mV |  | 302.9 mV |  |  | 202.9 mV |
+| switch_margin | at least 100 mV |  | 302.8 mV |  |  | 202.8 mV |
 | logic_bench | at most 0 | 0 |  |  |  | 0 |
 | logic_reset | at most 0 | 0 |  |  |  | 0 |
-| flow_setup_slack | at least 0 ns | 0.1467 ns |  |  |  | 0.1467 ns |
-| flow_hold_slack | at least 0 ns | 0.1164 ns |  |  |  | 0.1164 ns |
+| flow_setup_slack | at least 0 ns | 0.1228 ns |  |  |  | 0.1228 ns |
+| flow_hold_slack | at least 0 ns | 0.06999 ns |  |  |  | 0.06999 ns |
 | flow_violations | at most 0 | 0 |  |  |  | 0 |
-| efficiency (stretch) | at least 40 % | 41.38 % |  |  |  | 1.378 % |
+| efficiency (stretch) | at least 40 % | 41.34 % |  |  |  | 1.342 % |
 | comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.968 mV |  |  |  | 1.032 mV |
 | divider_ratio_flat (project) | at most 0.25 % | 0.01452 % | 0.2062 % | 0.1866 % | 0.1969 % | 0.04378 % |
 | divider_mismatch (project) | sigma at most 15 mV | 11.04 mV |  |  |  | 3.957 mV |
-| fitted_capacity (project) | at least 165 uA |  | 197.9 uA |  |  | 32.91 uA |
+| fitted_capacity (project) | at least 165 uA |  | 197.6 uA |  |  | 32.57 uA |
 <!-- make datasheet: results end -->
 
-The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit ec69dff (reltol=1e-4), in which the runs at fast_cold stopped early, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 20.95 uA at typical in the `.ci/run` of commit 7136d00 (reltol=5e-5), whose standby runs at the other corners had not ended when these figures were read, and 20.3 uA at slow_cold and 35.7 uA at fast_hot in the run of commit ec69dff. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in the same run, where the active run at slow_cold reached its 60-minute limit and gave none.
+The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit cfbbbbc, which ended SIGNOFF PASS, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 20.9 uA at typical, 20.3 uA at slow_cold, 22.4 uA at fast_cold and 35.8 uA at fast_hot in the same run. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in that run.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|
-| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 276 uA | not run | 377 uA | 376 uA |
-| charge returned through the array's output pin (`returned_pct`) | at most 2% | 5.71% | not run | 4.57% | 4.65% |
-| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.07% | not run | 1.65% | 2.07% |
-| largest hv VGS through start-up, disable and restart (`hv_vgs_v`) | 3.3 V | 2.20 V | not run | 2.53 V | 2.37 V |
-| largest hv VGD (`hv_vgd_v`) | 3.3 V | 3.05 V | not run | 3.21 V | 3.31 V |
-| VOUT and stage-3 input when EN rises again | below 0.7 V | 0.2 mV, 0.73 V | not run | 0.2 mV, 0.83 V | 0.6 mV, 0.57 V |
-| driver outputs beyond their rails (`lv_overshoot_mv`) |  | 98 mV | not run | 104 mV | 82 mV |
-| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.36 ns | not run | 0.24 ns | 0.27 ns |
-| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 2.77 ns | not run | 1.80 ns | 2.54 ns |
-| READY from EN (`ready_us`), VOUT then within 2% of its mean (`ready_in_band`) |  | 0.85 us, yes | not run | 0.69 us, yes | 0.70 us, yes |
+| open-loop capacity at 3.0 V, from the start-up slope (`capacity_ua`) | at least 165 uA at slow_cold | 275 uA | 184 uA | 376 uA | 375 uA |
+| charge returned through the array's output pin (`returned_pct`) | at most 2% | 5.73% | 6.93% | 4.60% | 4.67% |
+| substrate PNP collector charge over the charge delivered (`junction_pct`) | at most 2% | 2.08% | 2.71% | 1.66% | 2.08% |
+| largest hv VGS through start-up, disable and restart (`hv_vgs_v`) | 3.3 V | 2.20 V | 2.81 V | 2.53 V | 2.28 V |
+| largest hv VGD (`hv_vgd_v`) | 3.3 V | 3.05 V | 3.15 V | 3.21 V | 3.24 V |
+| VOUT and stage-3 input when EN rises again | below 0.7 V | 0.2 mV, 0.73 V | 0.1 mV, 0.82 V | 0.2 mV, 0.83 V | 0.6 mV, 0.57 V |
+| driver outputs beyond their rails (`lv_overshoot_mv`) |  | 98 mV | 181 mV | 104 mV | 82 mV |
+| dead time (`dead_time_ns`) | 0.15 to 1 ns | 0.36 ns | 0.57 ns | 0.24 ns | 0.27 ns |
+| CLK edge to plate in regulation (`edge_to_plate_ns`) | at most 4 ns | 2.77 ns | 4.05 ns | 1.80 ns | 2.46 ns |
+| READY from EN (`ready_us`), VOUT then within 2% of its mean (`ready_in_band`) |  | 0.85 us, yes | 1.16 us, yes | 0.69 us, yes | 0.70 us, yes |
 
 The returned charge is now read through a 0 V source at the array's output pin, so it carries the output junctions' displacement charge as well; it and the junction charge exceed their 2% budgets and stay open in `signoff/pending` and the design notes. `make mc` gave 2.24 mV of comparator offset sigma and 11.0 mV of divider sigma at VOUT on the schematic, so the regulated VOUT lies within 2.952 to 3.047 V at 3 sigma. `make pex RANGE=act CORNER=tt TEMP=25` gave 3.007 and 3.008 V, 44.4 and 41.6 mV, 0.8 us in both and 0.550 and 0.590 mA on the schematic and the extraction.
 

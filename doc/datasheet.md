@@ -54,34 +54,34 @@ EN low parks both segments with every switch off and pulls VOUT to VSS through t
 
 ## Specification
 
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-22 16:32 UTC with the verdict FAIL. The commit it ran on cannot be read, since 8 of its inputs differ from the files of this tree. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit 5af7793. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | no value | no value | no value | no value |  |
-| ripple | at most 100 mV | no value | no value | no value | no value |  |
-| startup | at most 4 us | no value | no value | no value | no value |  |
-| droop | at most 150 mV | no value | no value | no value | no value |  |
-| supply_active | at most 1.0 mA | 0.6059 mA |  |  |  | 0.3941 mA |
-| supply_standby | at most 25 uA | 21.56 uA |  |  |  | 3.438 uA |
+| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 0.1379 V |
+| ripple | at most 100 mV | 41.45 mV | 31.96 mV | 54.83 mV | 53.62 mV | 45.17 mV |
+| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.925 us |
+| droop | at most 150 mV | 15.01 mV | 24.58 mV | 14.72 mV | 16 mV | 125.4 mV |
+| supply_active | at most 1.0 mA | 0.6063 mA |  |  |  | 0.3937 mA |
+| supply_standby | at most 25 uA | 20.89 uA |  |  |  | 4.111 uA |
 | comparator_offset | sigma at most 5 mV | 1.968 mV |  |  |  | 3.032 mV |
-| model_startup | at most 15 % | no value | no value | no value | no value |  |
-| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1417 V |
-| regulation_standby | 2.85 to 3.15 V | no value | no value | no value | no value |  |
+| model_startup | at most 15 % | 0 % | 2.326 % | 3.846 % | 0 % | 11.15 % |
+| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1421 V |
+| regulation_standby | 2.85 to 3.15 V | 3 V | 3.001 V | 2.999 V | 3.001 V | 0.149 V |
 | divider_current | at most 1.0 uA | 0.528 uA | 0.3655 uA | 0.6073 uA | 0.8869 uA | 0.1131 uA |
-| switch_margin | at least 100 mV |  | 302.9 mV |  |  | 202.9 mV |
+| switch_margin | at least 100 mV |  | 302.8 mV |  |  | 202.8 mV |
 | logic_bench | at most 0 | 0 |  |  |  | 0 |
 | logic_reset | at most 0 | 0 |  |  |  | 0 |
-| flow_setup_slack | at least 0 ns | 0.1467 ns |  |  |  | 0.1467 ns |
-| flow_hold_slack | at least 0 ns | 0.1164 ns |  |  |  | 0.1164 ns |
+| flow_setup_slack | at least 0 ns | 0.1228 ns |  |  |  | 0.1228 ns |
+| flow_hold_slack | at least 0 ns | 0.06999 ns |  |  |  | 0.06999 ns |
 | flow_violations | at most 0 | 0 |  |  |  | 0 |
-| efficiency (stretch) | at least 40 % | 41.38 % |  |  |  | 1.378 % |
+| efficiency (stretch) | at least 40 % | 41.34 % |  |  |  | 1.342 % |
 | comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.968 mV |  |  |  | 1.032 mV |
 | divider_ratio_flat (project) | at most 0.25 % | 0.01452 % | 0.2062 % | 0.1866 % | 0.1969 % | 0.04378 % |
 | divider_mismatch (project) | sigma at most 15 mV | 11.04 mV |  |  |  | 3.957 mV |
-| fitted_capacity (project) | at least 165 uA |  | 197.9 uA |  |  | 32.91 uA |
+| fitted_capacity (project) | at least 165 uA |  | 197.6 uA |  |  | 32.57 uA |
 
-The sign-off run labels the figures of comparator_offset, comparator_offset_stretch, divider_current, divider_mismatch, divider_ratio_flat, efficiency, fitted_capacity, regulation_typical, supply_active, supply_standby and switch_margin "schematic", and those of flow_hold_slack, flow_setup_slack, flow_violations, logic_bench and logic_reset "configured". Its configuration simulates the extracted pump array and comparator with the schematics of the clock driver, controller, divider and discharge.
+The sign-off run labels the figures of comparator_offset, comparator_offset_stretch, divider_current, divider_mismatch, divider_ratio_flat, droop, efficiency, fitted_capacity, model_startup, regulation_standby, regulation_typical, ripple, startup, supply_active, supply_standby, switch_margin and vout_mean "schematic", and those of flow_hold_slack, flow_setup_slack, flow_violations, logic_bench and logic_reset "configured". Its configuration simulates the extracted pump array and comparator with the schematics of the clock driver, controller, divider and discharge.
 
 ### On the schematic
 
@@ -107,15 +107,15 @@ Start-up from EN, active range, 100 uA, from build/signoff/tollgatepump/spec/act
 
 ![Ripple in regulation, active range, 100 uA](datasheet_ripple_active.png)
 
-Ripple in regulation, active range, 100 uA, from build/signoff/tollgatepump/spec/active/typical/active.dat, build/signoff/tollgatepump/spec/active/slow_cold/active.dat, build/signoff/tollgatepump/spec/active/fast_hot/active.dat. The waveform of fast_cold ends before this window, as that run stopped early.
+Ripple in regulation, active range, 100 uA, from build/signoff/tollgatepump/spec/active/typical/active.dat, build/signoff/tollgatepump/spec/active/slow_cold/active.dat, build/signoff/tollgatepump/spec/active/fast_cold/active.dat, build/signoff/tollgatepump/spec/active/fast_hot/active.dat.
 
 ![Ripple in regulation, standby range, 2 uA](datasheet_ripple_standby.png)
 
-Ripple in regulation, standby range, 2 uA, from build/signoff/tollgatepump/spec/standby/typical/standby.dat, build/signoff/tollgatepump/spec/standby/slow_cold/standby.dat, build/signoff/tollgatepump/spec/standby/fast_hot/standby.dat. The waveform of fast_cold ends before this window, as that run stopped early.
+Ripple in regulation, standby range, 2 uA, from build/signoff/tollgatepump/spec/standby/typical/standby.dat, build/signoff/tollgatepump/spec/standby/slow_cold/standby.dat, build/signoff/tollgatepump/spec/standby/fast_cold/standby.dat, build/signoff/tollgatepump/spec/standby/fast_hot/standby.dat.
 
 ![Droop at the switch from standby to active (at 14 us)](datasheet_droop.png)
 
-Droop at the switch from standby to active (at 14 us), from build/signoff/tollgatepump/spec/droop/typical/droop.dat, build/signoff/tollgatepump/spec/droop/slow_cold/droop.dat, build/signoff/tollgatepump/spec/droop/fast_cold/droop.dat. The waveform of fast_hot ends before this window, as that run stopped early.
+Droop at the switch from standby to active (at 14 us), from build/signoff/tollgatepump/spec/droop/typical/droop.dat, build/signoff/tollgatepump/spec/droop/slow_cold/droop.dat, build/signoff/tollgatepump/spec/droop/fast_cold/droop.dat, build/signoff/tollgatepump/spec/droop/fast_hot/droop.dat.
 
 ## Efficiency
 
@@ -179,10 +179,10 @@ The model bench of the sign-off run (build/signoff/tollgatepump) printed these f
 
 | Corner | Start-up, model and transistors | Error | Mean | Error | Ripple | Error | Supply | Error | Fitted capacity at 3.0 V, active |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0.8 and 0.8 us | 0.00% | 3.012 and 3.009 V | 0.11% | 47.83 and 41.7 mV | 14.69% | 0.5951 and 0.6058 mA | 1.76% | 325.0 uA |
-| slow_cold | 1.1 and 1.075 us | 2.33% | 3.004 and 3.006 V | 0.08% | 37.69 and 32.1 mV | 17.41% | 0.6609 and 0.6407 mA | 3.15% | 197.9 uA |
-| fast_cold | no figures | | | | | | | | |
-| fast_hot | 0.675 and 0.675 us | 0.00% | 3.018 and 3.012 V | 0.21% | 57.35 and 53.65 mV | 6.91% | 0.6066 and 0.61 mA | 0.56% | 455.7 uA |
+| typical | 0.8 and 0.8 us | 0.00% | 3.012 and 3.008 V | 0.14% | 47.81 and 41.49 mV | 15.25% | 0.5953 and 0.6062 mA | 1.81% | 324.9 uA |
+| slow_cold | 1.1 and 1.075 us | 2.33% | 3.004 and 3.006 V | 0.06% | 37.79 and 32.03 mV | 17.98% | 0.6622 and 0.641 mA | 3.31% | 197.6 uA |
+| fast_cold | 0.625 and 0.65 us | 3.85% | 3.018 and 3.008 V | 0.31% | 57.41 and 54.67 mV | 5.02% | 0.5734 and 0.5872 mA | 2.35% | 460.0 uA |
+| fast_hot | 0.675 and 0.675 us | 0.00% | 3.018 and 3.012 V | 0.21% | 57.16 and 53.63 mV | 6.59% | 0.6066 and 0.6104 mA | 0.63% | 455.7 uA |
 
 ### Long records
 
@@ -192,21 +192,21 @@ After 2 ms in the standby range at 2 uA with segment B parked, at the fast_hot f
 
 | Figure | Value |
 |---|---|
-| standby_mean_v | 3.00561 |
+| standby_mean_v | 3.00562 |
 | standby_supply_ua | 32.800 |
-| droop_mv | 15.85 |
+| droop_mv | 15.88 |
 | recovery_ns | 0.0 |
-| active_mean_v | 3.01847 |
+| active_mean_v | 3.01854 |
 | ready_low_intervals | 0 |
 
 Ten sleep and wake sequences at each corner's fits, 100 us in standby and 20 us active, give these droops at the wakes (doc/records/sleep_wake.csv). The recovery is the time until the cycle means are back within 2% of the active mean, and 0 ns means that no cycle mean left that band.
 
 | Corner | Wakes | Lowest standby mean | Lowest VOUT | Largest droop | Longest recovery |
 |---|---|---|---|---|---|
-| typical | 10 | 3.004 V | 2.988 V | 16.17 mV | 0 ns |
-| slow_cold | 10 | 3.003 V | 2.986 V | 17.35 mV | 0 ns |
-| fast_cold | 10 | 3.005 V | 2.99 V | 15.79 mV | 0 ns |
-| fast_hot | 10 | 3.006 V | 2.99 V | 15.94 mV | 0 ns |
+| typical | 10 | 3.004 V | 2.988 V | 16.2 mV | 0 ns |
+| slow_cold | 10 | 3.003 V | 2.985 V | 17.36 mV | 0 ns |
+| fast_cold | 10 | 3.005 V | 2.99 V | 15.81 mV | 0 ns |
+| fast_hot | 10 | 3.006 V | 2.99 V | 15.99 mV | 0 ns |
 
 A fixed-seed sequence of 200 load steps between 2 and 100 uA, each held for 0.5 to 5 us, in the active range at each corner's fits gives these extremes of VOUT (doc/records/load_steps.csv). The recovery is the time until the cycle means are back within 1% of the mean before the first step, and 0 ns means that no cycle mean left that band.
 
@@ -228,15 +228,14 @@ These items stand in signoff/pending. Each is still run and printed where it has
 | Item | State |
 |---|---|
 | logic_supply | the routed controller draws 29.0 uA at typical in its block bench (tb/ctrl.sp, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic; its six flops on the strobe and its clock tree switch at every strobe |
-| run_time | with the routed controller each whole-circuit run took 20.6 to 36.0 minutes on one core at reltol=1e-4 (commit ec69dff) and 36.1 to over 60 minutes at 5e-5 (commit 7136d00), against 15 minutes and the plan's 5; the active run at slow_cold reached its 60-minute limit at 5e-5 |
-| ci_time | .ci/run took 60 minutes on 8 cores at reltol=1e-4 with the fast_cold runs stopped early (commit ec69dff), and more than 90 at 5e-5 (commit 7136d00), against the 30 minutes it aims at and the 90 it may take |
-| fast_cold_stall | at reltol=1e-4 the whole-circuit runs at fast_cold stop with timestep too small in the PHASE flop of the routed controller or in a stage-2 isolbox diode (commits ec69dff and a121fc3); reltol=5e-5 runs through but at 1.8 times the time |
+| run_time | with the routed controller each whole-circuit run took 26.1 to 45.4 minutes on one core in the .ci/run of commit cfbbbbc (active 38.3 to 45.4, standby 31.6 to 36.0, droop 26.1 to 28.4, model 30.0 to 33.6), against 15 minutes and the plan's 5 |
+| ci_time | .ci/run took 83 minutes on 8 cores for commit cfbbbbc, against the 30 minutes it aims at; it stays within the 90 it may take |
 | returned_charge | the charge returned through the array's output pin is 4.6 to 6.9% of the charge delivered in the active range (extracted array), against the 2% budget; the pin figure also carries the output junctions' displacement charge |
 | junction_charge | the substrate PNP collector charge is 1.7 to 2.7% of the charge delivered in the active range and 2.1 to 3.7% in standby (extracted array), against the 2% budget; tub and n-well selectors are not built |
-| hv_vgd | the largest hv gate-to-drain voltage reached 3.31 V at fast_hot in the active deck of commit 7136d00, against the 3.3 V rating (3.24 V before the routed controller) |
+| hv_vgd | the largest hv gate-to-drain voltage reached 3.24 V at fast_hot in the active run of commit cfbbbbc (reltol=1e-4) and 3.31 V at reltol=5e-5 (commit 7136d00), against the 3.3 V rating; the tighter run resolves the peak better |
 | lv_overshoot | the plate and phase lines pass their rails by up to 183 mV at slow_cold in the active deck (coupling from the flying and boost capacitors) |
-| standby_supply_hot | the standby supply was 35.7 uA at fast_hot with the routed controller (commit ec69dff), and 33.1 uA at fast_hot and 20.6 uA at fast_cold before it, against the plan's 20 uA (the clock driver drew 23.7 of 31.0 uA at fast_hot in a run with a sense source on each block); the specification holds 25 uA at typical only |
+| standby_supply_hot | the standby supply was 35.8 uA at fast_hot with the routed controller (commit cfbbbbc), and 33.1 uA at fast_hot and 20.6 uA at fast_cold before it, against the plan's 20 uA (the clock driver drew 23.7 of 31.0 uA at fast_hot in a run with a sense source on each block); the specification holds 25 uA at typical only |
 | comparator_supply | the extracted comparator draws 37.6 uA at 40 MHz at typical, against the 40 uA the plan gives the comparator and clock together |
 | pulse_charge | one active pulse carried 5.81 pC at fast_hot in the first circuit, against the plan's 5.7 pC; not measured again |
 | crossing_divider | the divider's ratio error is 0.26% (fast, 125 C, 1.08 V) and 0.27% (slow MOS, -40 C, 1.08 V, fast passives) at the crossings on the schematic comparator, against 0.25% |
-| edge_to_plate | the clock driver's block bench gives 4.10 ns at slow_cold and 4.12 to 4.21 ns at the slow crossings from CLK to plate with the comparator's 2 ns counted, against 4 ns; the whole circuit gave 4.04 ns at slow_cold with the routed controller (commit ec69dff) |
+| edge_to_plate | the clock driver's block bench gives 4.10 ns at slow_cold and 4.12 to 4.21 ns at the slow crossings from CLK to plate with the comparator's 2 ns counted, against 4 ns; the whole circuit gave 4.05 ns at slow_cold with the routed controller (commit cfbbbbc) |
