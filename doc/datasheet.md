@@ -54,7 +54,7 @@ EN low parks both segments with every switch off and pulls VOUT to VSS through t
 
 ## Specification
 
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit 5af7793. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit bc1f368. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
@@ -85,19 +85,19 @@ The sign-off run labels the figures of comparator_offset, comparator_offset_stre
 
 ### On the schematic
 
-The whole-circuit benches were run on the schematics of every block for doc/records/schematic.csv (tclsh scripts/records.tcl schematic typical, 2026-12-22). The other rows come from block benches, which the sign-off run simulates on the netlists named above.
+The whole-circuit benches were run on the schematics of every block for doc/records/schematic.csv (tclsh scripts/records.tcl schematic typical slow_cold fast_cold fast_hot, 2026-12-23). The other rows come from block benches, which the sign-off run simulates on the netlists named above.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.007 V | no value | no value | no value | 0.143 V |
-| ripple | at most 100 mV | 44.46 mV | no value | no value | no value | 55.54 mV |
-| startup | at most 4 us | 0.8 us | no value | no value | no value | 3.2 us |
-| droop | at most 150 mV | 16.45 mV | no value | no value | no value | 133.6 mV |
-| supply_active | at most 1.0 mA | 0.5662 mA |  |  |  | 0.4338 mA |
-| supply_standby | at most 25 uA | 18.83 uA |  |  |  | 6.166 uA |
-| regulation_typical | 2.85 to 3.15 V | 3.007 V |  |  |  | 0.143 V |
-| regulation_standby | 2.85 to 3.15 V | 2.998 V | no value | no value | no value | 0.1482 V |
-| efficiency (stretch) | at least 40 % | 44.26 % |  |  |  | 4.256 % |
+| vout_mean | 2.85 to 3.15 V | 3.007 V | 3.006 V | no value | 3.01 V | 0.1401 V |
+| ripple | at most 100 mV | 44.82 mV | 34.05 mV | no value | 54.07 mV | 45.93 mV |
+| startup | at most 4 us | 0.8 us | 1.05 us | no value | 0.675 us | 2.95 us |
+| droop | at most 150 mV | 15.73 mV | 23.7 mV | 13.59 mV | 10.42 mV | 126.3 mV |
+| supply_active | at most 1.0 mA | 0.5664 mA |  |  |  | 0.4336 mA |
+| supply_standby | at most 25 uA | 18.86 uA |  |  |  | 6.137 uA |
+| regulation_typical | 2.85 to 3.15 V | 3.007 V |  |  |  | 0.1427 V |
+| regulation_standby | 2.85 to 3.15 V | 2.998 V | 2.999 V | 2.997 V | no value | 0.1474 V |
+| efficiency (stretch) | at least 40 % | 44.25 % |  |  |  | 4.247 % |
 
 ## Curves
 
@@ -129,27 +129,27 @@ The specification's efficiency equation is
 
 ![Supply current against load](datasheet_supply.png)
 
-The simulated points come from doc/records/efficiency.csv (tclsh scripts/records.tcl efficiency 25 50 100 150 -jobs 4, typical, 2026-12-22), each averaged over 40 periods from 2.25 us after a settled start-up. The equation's curve uses VOUT = 3.0 V.
+The simulated points come from doc/records/efficiency.csv (tclsh scripts/records.tcl efficiency 25 50 100 150 -jobs 3, typical, 2026-12-23), each averaged over 40 periods from 2.25 us after a settled start-up. The equation's curve uses VOUT = 3.0 V.
 
 Each power is averaged over the same 40 periods, and each share is of the supply power. The supply splits into the charge path, the phase lines, the clock driver's own draw, the comparator and the controller, which add up to the supply within 0.01 uW at 25 uA. The equation counts the charge path and, in its Cp term, the switch gates and drains at every edge. The pump skips edges in regulation, so the Cp term overstates that loss, and the boost capacitors, the clock driver's own draw, the comparator, the controller and the divider are left out of the equation. The charge returned through the array's output pin carries the displacement charge of the output junctions, which is delivered again, so it is given as measured and not valued as a loss. Every loss of the charge path, the returned charge included, lies within that path's excess over the charge term.
 
 | Part | 25 uA | 50 uA | 100 uA | 150 uA |
 |---|---|---|---|---|
-| Supply, VDD times its current | 218.4 uW (100.0%) | 371.9 uW (100.0%) | 679.5 uW (100.0%) | 962.2 uW (100.0%) |
-| Output, VOUT times the load | 75.3 uW (34.5%) | 150.6 uW (40.5%) | 300.7 uW (44.3%) | 450.6 uW (46.8%) |
-| Charge path, pump input and plate lines | 124.4 uW (56.9%) | 248.8 uW (66.9%) | 498.4 uW (73.3%) | 727.9 uW (75.6%) |
-| Equation's charge term (n+1)*VDD*Iout | 120.0 uW (54.9%) | 240.0 uW (64.5%) | 480.0 uW (70.6%) | 720.0 uW (74.8%) |
-| Charge path above the charge term | 4.4 uW (2.0%) | 8.8 uW (2.4%) | 18.4 uW (2.7%) | 7.9 uW (0.8%) |
-| Substrate PNP collector charge, valued at (n+1)*VDD a coulomb (estimate) | 3.0 uW (1.4%) | 6.1 uW (1.6%) | 12.1 uW (1.8%) | 18.1 uW (1.9%) |
-| Switch gates through the boost capacitors (phase lines) | 11.8 uW (5.4%) | 23.3 uW (6.3%) | 45.9 uW (6.8%) | 66.2 uW (6.9%) |
-| Equation's Cp term n*Cp*f*VDD^2, every edge | 103.1 uW (47.2%) | 103.1 uW (27.7%) | 103.1 uW (15.2%) | 103.1 uW (10.7%) |
-| Equation's Ron term 2n*Ron*Iout^2 | 0.9 uW (0.4%) | 3.4 uW (0.9%) | 13.8 uW (2.0%) | 31.0 uW (3.2%) |
-| Clock driver's own draw (its drivers' own capacitance, CLK buffer, strobe and non-overlap logic) | 33.7 uW (15.4%) | 49.7 uW (13.4%) | 82.3 uW (12.1%) | 112.5 uW (11.7%) |
-| Comparator | 28.6 uW (13.1%) | 28.8 uW (7.8%) | 29.2 uW (4.3%) | 29.4 uW (3.1%) |
-| Controller | 19.9 uW (9.1%) | 21.2 uW (5.7%) | 23.7 uW (3.5%) | 26.2 uW (2.7%) |
-| Divider, from VOUT | 1.5 uW (0.7%) | 1.5 uW (0.4%) | 1.5 uW (0.2%) | 1.3 uW (0.1%) |
-| Charge returned through the array's output pin, of the charge delivered | 6.66% | 6.50% | 6.45% | 6.41% |
-| Efficiency, simulated | 34.5% | 40.5% | 44.3% | 46.8% |
+| Supply, VDD times its current | 218.5 uW (100.0%) | 372.0 uW (100.0%) | 679.7 uW (100.0%) | 988.5 uW (100.0%) |
+| Output, VOUT times the load | 75.3 uW (34.5%) | 150.6 uW (40.5%) | 300.7 uW (44.2%) | 450.3 uW (45.6%) |
+| Charge path, pump input and plate lines | 124.4 uW (56.9%) | 248.6 uW (66.8%) | 498.3 uW (73.3%) | 749.0 uW (75.8%) |
+| Equation's charge term (n+1)*VDD*Iout | 120.0 uW (54.9%) | 240.0 uW (64.5%) | 480.0 uW (70.6%) | 720.0 uW (72.8%) |
+| Charge path above the charge term | 4.4 uW (2.0%) | 8.7 uW (2.3%) | 18.3 uW (2.7%) | 29.0 uW (2.9%) |
+| Substrate PNP collector charge, valued at (n+1)*VDD a coulomb (estimate) | 3.0 uW (1.4%) | 6.1 uW (1.6%) | 12.1 uW (1.8%) | 18.1 uW (1.8%) |
+| Switch gates through the boost capacitors (phase lines) | 11.8 uW (5.4%) | 23.3 uW (6.3%) | 45.9 uW (6.7%) | 68.0 uW (6.9%) |
+| Equation's Cp term n*Cp*f*VDD^2, every edge | 103.1 uW (47.2%) | 103.1 uW (27.7%) | 103.1 uW (15.2%) | 103.1 uW (10.4%) |
+| Equation's Ron term 2n*Ron*Iout^2 | 0.9 uW (0.4%) | 3.4 uW (0.9%) | 13.8 uW (2.0%) | 31.0 uW (3.1%) |
+| Clock driver's own draw (its drivers' own capacitance, CLK buffer, strobe and non-overlap logic) | 33.7 uW (15.4%) | 49.7 uW (13.4%) | 82.2 uW (12.1%) | 115.2 uW (11.7%) |
+| Comparator | 28.7 uW (13.1%) | 28.9 uW (7.8%) | 29.2 uW (4.3%) | 29.5 uW (3.0%) |
+| Controller | 20.0 uW (9.2%) | 21.4 uW (5.7%) | 24.1 uW (3.5%) | 26.8 uW (2.7%) |
+| Divider, from VOUT | 1.5 uW (0.7%) | 1.5 uW (0.4%) | 1.5 uW (0.2%) | 1.5 uW (0.1%) |
+| Charge returned through the array's output pin, of the charge delivered | 6.66% | 6.50% | 6.46% | 6.42% |
+| Efficiency, simulated | 34.5% | 40.5% | 44.2% | 45.6% |
 
 ## Comparator offset
 
@@ -239,3 +239,5 @@ These items stand in signoff/pending. Each is still run and printed where it has
 | pulse_charge | one active pulse carried 5.81 pC at fast_hot in the first circuit, against the plan's 5.7 pC; not measured again |
 | crossing_divider | the divider's ratio error is 0.26% (fast, 125 C, 1.08 V) and 0.27% (slow MOS, -40 C, 1.08 V, fast passives) at the crossings on the schematic comparator, against 0.25% |
 | edge_to_plate | the clock driver's block bench gives 4.10 ns at slow_cold and 4.12 to 4.21 ns at the slow crossings from CLK to plate with the comparator's 2 ns counted, against 4 ns; the whole circuit gave 4.05 ns at slow_cold with the routed controller (commit cfbbbbc) |
+| fast_cold_stall | with gmin=1e-12 every extracted whole-circuit run ran through in the .ci/run of commit cfbbbbc, but the active run on the schematic at fast_cold stopped with timestep too small at 3.81 us (doc/records/schematic.csv); the stop moves with any change of options or netlist |
+| standby_settling_hot | the standby window at fast_hot drifted by 7.7 mV on the schematic (doc/records/schematic.csv) and 5.5 mV extracted (commit cfbbbbc), against the 6 mV that the settling check allows; the standby mean still climbs at 125 C |

@@ -155,7 +155,7 @@ A copy of the standby deck at fast_cold with a node shunt of 1e10 Ohm, run to 60
 | rshunt=1e10 | active fast_cold, droop fast_cold, droop fast_hot, model fast_cold | standby fast_cold (600 ns) |
 | gmin=1e-12 | active fast_cold, droop fast_cold | |
 
-On the copy of the standby deck to 605 ns, the options of commit a121fc3, gmin=1e-12, reltol=7e-5 and trtol=3.5 each ran through. gmin=1e-12 took 21,886 time points and 464 s, the same as the options of commit a121fc3, while reltol=7e-5 took 15% more points and 30% more time and trtol=3.5 34% more points. gmin=1e-12 leaves the time step alone and halves no tolerance, and its active run at fast_cold gave the figures of the run at 5e-5 within 0.1 mV (3.0087 V, 54.8 against 54.8 mV of ripple). The macro's options therefore keep reltol=1e-4 and take gmin=1e-12, a tenth of the conductance that ngspice adds across each junction, which moves the circuit closer to its devices rather than away. This is a trial result and not a proof. The stop is a Newton failure whose place changes with any perturbation, and only whole runs show whether a set of options carries them.
+On the copy of the standby deck to 605 ns, the options of commit a121fc3, gmin=1e-12, reltol=7e-5 and trtol=3.5 each ran through. gmin=1e-12 took 21,886 time points and 464 s, the same as the options of commit a121fc3, while reltol=7e-5 took 15% more points and 30% more time and trtol=3.5 34% more points. gmin=1e-12 leaves the time step alone and halves no tolerance, and its active run at fast_cold gave the figures of the run at 5e-5 within 0.1 mV (3.0087 V, 54.8 against 54.8 mV of ripple). The macro's options therefore keep reltol=1e-4 and take gmin=1e-12, a tenth of the conductance that ngspice adds across each junction, which moves the circuit closer to its devices rather than away. This is a trial result and not a proof. The stop is a Newton failure whose place changes with any perturbation, and only whole runs show whether a set of options carries them. The schematic record run after the CI run of commit cfbbbbc confirms it, since its active run at fast_cold stopped at 3.81 us with gmin=1e-12 (Records outside CI).
 
 ## Controller supply
 
@@ -184,9 +184,11 @@ The model reads the start-up on the same 25 ns grid of periods as the decks, so 
 
 The first `make model` stopped at slow_cold, because the model's cycle means drifted by 8.8 mV across its window of 1.5 to 2.5 us, against the 6 mV that the settling check allows. A run of the model to 8 us showed a sawtooth of about 9 mV with a period of 2 us rather than a settling. At slow_cold a taken edge lifts VOUT by about 20 mV and the load takes about 10 mV between strobes, so the pattern of taken edges is close to one in two, and its phase against the threshold slides slowly and wraps. The same sawtooth remained with the divider's fast ratio set to its dc ratio and with the pump's internal charge removed. The model has no noise to break the pattern up, so it now runs to 12.5 us and reads its figures over the last 10 us, several beats, while the transistors keep their last microsecond. With that window the model's start-up, run by `model::model_startup` on the fits of that `make model`, drifted by 0.2 to 1.8 mV at the four corners.
 
+`make model JOBS=4` on a clean clone of commit 2b4e81d, which set gmin=1e-12, ran in 42.6 minutes while four other whole-circuit runs shared the machine, and wrote the fits in `model/fits`. It printed start-up errors of 0, 2.33, 3.85 and 0% at typical, slow_cold, fast_cold and fast_hot, and `make records` then ran the model's long records from those fits.
+
 ## Records outside CI
 
-`doc/records` holds runs too long for CI, each with the command that wrote it in its first line. The efficiency record (`tclsh scripts/records.tcl efficiency 25 50 100 150 -jobs 4`) and the schematic record at typical (`tclsh scripts/records.tcl schematic typical -jobs 3`) were run with an earlier netlist of the controller and reltol=1e-4, before the changes of Controller flops in the whole circuit, and were not run again. The mismatch samples come from `make mc`.
+`doc/records` holds runs too long for CI, each with the command that wrote it in its first line. The efficiency record (`tclsh scripts/records.tcl efficiency 25 50 100 150 -jobs 3`) and the schematic record at every corner (`tclsh scripts/records.tcl schematic typical slow_cold fast_cold fast_hot -jobs 5`) were run side by side after the `.ci/run` of commit cfbbbbc, with its netlists and options, eight simulations on eight cores. The efficiency runs took 29 to 33 minutes and the schematic runs 20 to 42 minutes. Two schematic runs gave no rows. The active run at fast_cold stopped with "timestep too small" at 3.81 us, during the restart, again naming net12 of the PHASE flop (see Controller flops in the whole circuit). The standby run at fast_hot failed its settling check, with cycle means that rose by 7.7 mV across the window from 5 to 13 us against the 6 mV allowed, where the extracted run of commit cfbbbbc rose by 5.5 mV. The standby mean at fast_hot still climbs at the end of the deck, and neither run was repeated. The mismatch samples come from `make mc`.
 
 ## Run cost
 
@@ -253,3 +255,5 @@ These misses stand after the sign-off run of `.ci/run` on commit 636d818, with t
 | clock driver edge to plate at slow_cold, block bench | 4.10 ns with the comparator's 2 ns counted from the CLK edge | 4 ns | the whole circuit gave 4.05 ns at slow_cold in regulation with the extracted comparator and the routed controller (commit cfbbbbc) |
 | whole-circuit run time | 26.1 to 45.4 minutes a run on one core with the machine full (commit cfbbbbc) | 15 minutes (plan 5) | see Run cost of the routed controller |
 | run time of `.ci/run` | 83 minutes on 8 cores (commit cfbbbbc) | 30 minutes, and at most 90 | about 540 core-minutes of whole-circuit runs; see Run cost of the routed controller |
+| whole-circuit runs at fast_cold | every extracted run ran through with gmin=1e-12 (commit cfbbbbc), but the active run on the schematic stopped at 3.81 us | run through | a Newton failure whose place moves with any change; see Controller flops in the whole circuit |
+| standby settling at fast_hot | 7.7 mV of drift across the standby window on the schematic, 5.5 mV extracted (commit cfbbbbc) | 6 mV | the standby mean still climbs at 125 C; not traced yet |
