@@ -19,7 +19,7 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
 <!-- make datasheet: results begin -->
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit bc1f368. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit b0749e5. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|

@@ -54,7 +54,7 @@ EN low parks both segments with every switch off and pulls VOUT to VSS through t
 
 ## Specification
 
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit bc1f368. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit b0749e5. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
@@ -240,4 +240,4 @@ These items stand in signoff/pending. Each is still run and printed where it has
 | crossing_divider | the divider's ratio error is 0.26% (fast, 125 C, 1.08 V) and 0.27% (slow MOS, -40 C, 1.08 V, fast passives) at the crossings on the schematic comparator, against 0.25% |
 | edge_to_plate | the clock driver's block bench gives 4.10 ns at slow_cold and 4.12 to 4.21 ns at the slow crossings from CLK to plate with the comparator's 2 ns counted, against 4 ns; the whole circuit gave 4.05 ns at slow_cold with the routed controller (commit cfbbbbc) |
 | fast_cold_stall | with gmin=1e-12 every extracted whole-circuit run ran through in the .ci/run of commit cfbbbbc, but the active run on the schematic at fast_cold stopped with timestep too small at 3.81 us (doc/records/schematic.csv); the stop moves with any change of options or netlist |
-| standby_settling_hot | the standby window at fast_hot drifted by 7.7 mV on the schematic (doc/records/schematic.csv) and 5.5 mV extracted (commit cfbbbbc), against the 6 mV that the settling check allows; the standby mean still climbs at 125 C |
+| standby_settling_hot | the standby window at fast_hot drifted by 7.7 mV on the schematic (doc/records/schematic.csv) and 5.5 mV extracted (commit cfbbbbc), against the 6 mV that the settling check allows; in that extracted run the 1 us means rose from 2.9988 to 3.0029 V across the window, so its standby mean of 3.001 V is read from an output still climbing at 125 C |

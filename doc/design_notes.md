@@ -145,7 +145,7 @@ The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER
 
 ## Controller flops in the whole circuit
 
-In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run. The `.ci/run` of commit a121fc3, with these flops, still stopped at fast_cold. The active run stopped at 750 ns in the PHASE flop (now an sg13g2_dfrbp_1) and the droop run at 2.50 us in the substrate diode of a stage-2 isolbox, each again at the start of a strobe. Three changes of the circuit (a larger flop, a buffered clock, another flop cell) each moved the stop without removing it, so the macro's simulator options now take a reltol of 5e-5 in place of 1e-4. On the copy of the active deck at fast_cold it ran through the 560 ns in 434 s, against 339 to 383 s for the runs at 1e-4 that got through, so it costs about a fifth more time. The whole runs cost far more. In the `.ci/run` of commit 7136d00 every droop run and the active runs at typical, fast_cold and fast_hot ran through (fast_cold included), but they took 36 to 41 minutes (droop) and 53 to 59 minutes (active), against 21 to 23 and 34 to 36 minutes at 1e-4 in the run of commit ec69dff, and the active run at slow_cold reached its 60-minute limit and was stopped. That CI run therefore failed.
+In the `.ci/run` of commit ec69dff every whole-circuit run at fast_cold stopped with "timestep too small" in the PHASE flop (node net12 of its sg13g2_dfrbpq_1), at 475 ns into the active start-up and at 350 ns into the standby start, and the droop run at fast_hot stopped the same way at 12.75 us. Each stop came at the start of a strobe. Copies of the active deck at fast_cold, run to 560 ns, moved the stop to 513 ns with an sg13g2_dfrbp_2 in its place and to 650 ns (in the whole deck) with a buffer on BELOW. A tighter reltol of 5e-5, a node shunt of 1e10 Ohm or a gmin of 1e-12 each ran through those 560 ns, and a larger iteration limit (itl4 of 40) did not. In the stopped run the flop's floating stack node between its clock and data PMOS sat at 1.46 V, above VDD. The flow now leaves out the sg13g2_dfrbpq cells, so each flop is an sg13g2_dfrbp_1 and the PHASE flop takes its D from its own Q_N, as the hand-placed netlist's sg13g2_dfrbp_2 did through every earlier sign-off run. The `.ci/run` of commit a121fc3, with these flops, still stopped at fast_cold. The active run stopped at 750 ns in the PHASE flop (now an sg13g2_dfrbp_1) and the droop run at 2.50 us in the substrate diode of a stage-2 isolbox, each again at the start of a strobe. Three changes of the circuit (a larger flop, a buffered clock, another flop cell) each moved the stop without removing it, so the macro's simulator options then took a reltol of 5e-5 in place of 1e-4. On the copy of the active deck at fast_cold it ran through the 560 ns in 434 s, against 339 to 383 s for the runs at 1e-4 that got through, so it costs about a fifth more time. The whole runs cost far more. In the `.ci/run` of commit 7136d00 every droop run and the active runs at typical, fast_cold and fast_hot ran through (fast_cold included), but they took 36 to 41 minutes (droop) and 53 to 59 minutes (active), against 21 to 23 and 34 to 36 minutes at 1e-4 in the run of commit ec69dff, and the active run at slow_cold reached its 60-minute limit and was stopped. That CI run therefore failed.
 
 A copy of the standby deck at fast_cold with a node shunt of 1e10 Ohm, run to 605 ns with every node saved, stopped at 600.15 ns, 0.15 ns into a falling CLK edge, after steps of 50 and 100 ps from the edge. At that point the PHASE flop was at rest (net12 at 0 V with both of its transistors on), and only the clock input and the first clock inverter were moving. Newton then failed from that accepted point at every step down to 1.25e-21 s, so the node that ngspice names is the one with the largest residual, not a cause. The stop moves with any change of options or netlist and does not follow a device. Trials with `signoff sim` on scratch configurations, eight to eleven runs sharing the machine, gave these results at reltol=1e-4.
 
@@ -153,7 +153,7 @@ A copy of the standby deck at fast_cold with a node shunt of 1e10 Ohm, run to 60
 |---|---|---|
 | none (commit a121fc3) | | active fast_cold (750 ns), droop fast_cold (2.50 us) |
 | rshunt=1e10 | active fast_cold, droop fast_cold, droop fast_hot, model fast_cold | standby fast_cold (600 ns) |
-| gmin=1e-12 | active fast_cold, droop fast_cold | |
+| gmin=1e-12 | active fast_cold and fast_hot, standby fast_cold, droop fast_cold and fast_hot, model fast_cold | |
 
 On the copy of the standby deck to 605 ns, the options of commit a121fc3, gmin=1e-12, reltol=7e-5 and trtol=3.5 each ran through. gmin=1e-12 took 21,886 time points and 464 s, the same as the options of commit a121fc3, while reltol=7e-5 took 15% more points and 30% more time and trtol=3.5 34% more points. gmin=1e-12 leaves the time step alone and halves no tolerance, and its active run at fast_cold gave the figures of the run at 5e-5 within 0.1 mV (3.0087 V, 54.8 against 54.8 mV of ripple). The macro's options therefore keep reltol=1e-4 and take gmin=1e-12, a tenth of the conductance that ngspice adds across each junction, which moves the circuit closer to its devices rather than away. This is a trial result and not a proof. The stop is a Newton failure whose place changes with any perturbation, and only whole runs show whether a set of options carries them. The schematic record run after the CI run of commit cfbbbbc confirms it, since its active run at fast_cold stopped at 3.81 us with gmin=1e-12 (Records outside CI).
 
@@ -256,4 +256,4 @@ These misses stand after the sign-off run of `.ci/run` on commit 636d818, with t
 | whole-circuit run time | 26.1 to 45.4 minutes a run on one core with the machine full (commit cfbbbbc) | 15 minutes (plan 5) | see Run cost of the routed controller |
 | run time of `.ci/run` | 83 minutes on 8 cores (commit cfbbbbc) | 30 minutes, and at most 90 | about 540 core-minutes of whole-circuit runs; see Run cost of the routed controller |
 | whole-circuit runs at fast_cold | every extracted run ran through with gmin=1e-12 (commit cfbbbbc), but the active run on the schematic stopped at 3.81 us | run through | a Newton failure whose place moves with any change; see Controller flops in the whole circuit |
-| standby settling at fast_hot | 7.7 mV of drift across the standby window on the schematic, 5.5 mV extracted (commit cfbbbbc) | 6 mV | the standby mean still climbs at 125 C; not traced yet |
+| standby settling at fast_hot | 7.7 mV of drift across the standby window on the schematic, 5.5 mV extracted (commit cfbbbbc), whose 1 us means rose from 2.9988 to 3.0029 V | 6 mV | the standby mean still climbs at 125 C; not traced yet |
