@@ -444,7 +444,7 @@ proc datasheet::build {run readme output} {
     }
     set whole {}
     foreach spec $specs {
-        if {[lindex [split [dict get $spec figure] .] 0] in {active standby droop}} {
+        if {[lindex [split [dict get $spec figure] .] 0] in {active standby}} {
             lappend whole $spec
         }
     }
@@ -516,8 +516,8 @@ proc datasheet::build {run readme output} {
     set waveforms [list \
         startup active active.dat v(vout) 0 3.25e-6 "Start-up from EN, active range, 100 uA" bottom \
         ripple_active active active.dat v(vout) 2.25e-6 2.5e-6 "Ripple in regulation, active range, 100 uA" top \
-        ripple_standby standby standby.dat v(vout) 8e-6 10e-6 "Ripple in regulation, standby range, 2 uA" top \
-        droop droop droop.dat v(vout) 13.5e-6 15e-6 "Droop at the switch from standby to active (at 14 us)" bottom]
+        ripple_standby standby standby.dat v(vout) 12e-6 14e-6 "Ripple in regulation, standby range, 2 uA" top \
+        droop standby standby.dat v(vout) 13.5e-6 15e-6 "Droop at the switch from standby to active (at 14 us)" bottom]
     foreach {name bench file column from to title legend} $waveforms {
         set series {}
         set sources {}

@@ -1,12 +1,15 @@
-# usage: tclsh scripts/measure_run.tcl active|standby|droop ?folder?
+# usage: tclsh scripts/measure_run.tcl active|standby ?folder?
 source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
-    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1 start_period 25e-9}
-    standby {file standby.dat period 250e-9 from 5e-6 count 32 current_scale 1e6 current idd_ua settles 0 start_period 25e-9}
-    droop   {file droop.dat   period 250e-9 from 10e-6 count 16 active_period 25e-9 recovery 10 start_period 250e-9}
+    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1 start_period 25e-9 switches 0}
+    standby {file standby.dat period 250e-9 from 10e-6 count 16 current_scale 1e6 current idd_ua settles 0 start_period 250e-9 switches 1}
 }
+
+# the standby deck switches to the active range at the end of its window
+set active_period 25e-9
+set recovery 10
 
 set name [lindex $argv 0]
 if {![dict exists $runs $name]} {
@@ -29,7 +32,7 @@ proc regulation {table period from count settles start_period} {
     dict set figures mean [measure::average $time $vout $from $period $count]
     dict set figures ripple [measure::ripple $time $vout $from $to]
     dict set figures drift [measure::settled $time $vout $start $period $from $to 0.02]
-    # the standby deck starts in the active range, so its start-up is not a standby figure
+    # only the active start-up is a figure of the specification
     if {$settles} {
         dict set figures startup [measure::settling $time $vout $start $period $from $to 0.02]
     }
@@ -54,10 +57,9 @@ proc ready {table start start_period period from count vdd} {
 
 # the switch comes at the end of the standby window, from a settled mean with segment B parked after
 # a first decision above, and the active loop must bring VOUT back into the band of that mean
-proc droop {table period from count active_period recovery start_period} {
+proc range_switch {table period from count mean active_period recovery} {
     set time [dict get $table time]
     set vout [dict get $table v(vout)]
-    set start [measure::enable_edge $time [dict get $table v(en)]]
     set switch [expr {$from + $count * $period}]
     set half [expr {[measure::average $time [dict get $table v(vdd)] $from $period $count] / 2}]
 
@@ -67,11 +69,6 @@ proc droop {table period from count active_period recovery start_period} {
     if {[measure::value_at $time [dict get $table v(xdut.segb)] $switch] > $half} {
         error "segment B is not parked at the switch"
     }
-    set figures [dict create]
-    dict set figures drift [measure::settled $time $vout $start $period $from $switch 0.02]
-    set mean [measure::average $time $vout $from $period $count]
-    dict set figures mean $mean
-    set figures [dict merge $figures [ready $table $start $start_period $period $from $count [expr {2 * $half}]]]
 
     set end [lindex $time end]
     lassign [measure::lowest $time $vout $switch $end] lowest when
@@ -86,6 +83,7 @@ proc droop {table period from count active_period recovery start_period} {
     if {abs($recovered - $mean) > 0.02 * $mean} {
         error [format "VOUT has not recovered: %.4g V over the last %d periods against %.4g V" $recovered $recovery $mean]
     }
+    set figures [dict create]
     dict set figures ready_low [measure::low_time $time [dict get $table v(ready)] $switch $end [expr {2 * $half}]]
     dict set figures droop [expr {$mean - $lowest}]
     dict set figures lowest_at [expr {$when - $switch}]
@@ -94,10 +92,9 @@ proc droop {table period from count active_period recovery start_period} {
 
 if {[catch {
     set table [measure::read_table [file join $folder $file]]
-    if {$name eq "droop"} {
-        set figures [droop $table $period $from $count $active_period $recovery $start_period]
-    } else {
-        set figures [regulation $table $period $from $count $settles $start_period]
+    set figures [regulation $table $period $from $count $settles $start_period]
+    if {$switches} {
+        set figures [dict merge $figures [range_switch $table $period $from $count [dict get $figures mean] $active_period $recovery]]
     }
 } message]} {
     puts stderr "measure_run $name: $message"
@@ -105,16 +102,6 @@ if {[catch {
 }
 
 dict with figures {}
-if {$name eq "droop"} {
-    puts [format "standby_mean_v = %.5g" $mean]
-    puts [format "drift_mv = %.4g" [expr {$drift * 1e3}]]
-    puts [format "droop_mv = %.5g" [expr {$droop * 1e3}]]
-    puts [format "lowest_after_ns = %.4g" [expr {$lowest_at * 1e9}]]
-    puts [format "ready_us = %.4g" [expr {$ready * 1e6}]]
-    puts [format "ready_in_band = %d" $ready_in_band]
-    puts [format "ready_low_ns = %.4g" [expr {$ready_low * 1e9}]]
-    exit 0
-}
 puts [format "vout_v = %.5g" $mean]
 puts [format "ripple_mv = %.5g" [expr {$ripple * 1e3}]]
 puts [format "drift_mv = %.4g" [expr {$drift * 1e3}]]
@@ -125,3 +112,8 @@ puts [format "%s = %.5g" $current [expr {$supply * $current_scale}]]
 puts [format "efficiency_pct = %.5g" $efficiency]
 puts [format "ready_us = %.4g" [expr {$ready * 1e6}]]
 puts [format "ready_in_band = %d" $ready_in_band]
+if {$switches} {
+    puts [format "droop_mv = %.5g" [expr {$droop * 1e3}]]
+    puts [format "lowest_after_ns = %.4g" [expr {$lowest_at * 1e9}]]
+    puts [format "ready_low_ns = %.4g" [expr {$ready_low * 1e9}]]
+}

@@ -321,7 +321,7 @@ proc efficiency_figures {folder log} {
 # signoff sim shortens what it prints, so the rows come from the values.csv that it leaves
 proc schematic {arguments} {
     global project records
-    set benches {active standby droop}
+    set benches {active standby}
     set chosen ""
     set jobs 1
     set corners {}

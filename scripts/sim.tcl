@@ -104,7 +104,7 @@ dict for {view folder} $folders {
         fail "measurement of the $view view failed: $figures"
     }
     foreach line [split $figures \n] {
-        if {[regexp {^(vout_v|ripple_mv|startup_us|idd_ma|idd_ua) = (\S+)} $line -> figure value]} {
+        if {[regexp {^(vout_v|ripple_mv|startup_us|idd_ma|idd_ua|droop_mv) = (\S+)} $line -> figure value]} {
             dict set results $figure $view $value
         }
     }

@@ -295,8 +295,9 @@ test lowest-1 {deeper dip second, then first} -body {
     list [format %.3f [lindex $late 0]] [expr {round([lindex $late 1])}] [format %.3f [lindex $early 0]] [expr {round([lindex $early 1])}]
 } -result {2.920 6 2.920 2}
 
-# droop run on a written waveform: a standby mean of 3.0 V with a ripple of zero mean, a 60 mV dip
-# 200 ns after a switch at 14 us, and recovery within the last 250 ns
+# standby run on a written waveform: a standby mean of 3.0 V with a ripple of zero mean, 20 uA of
+# supply at 1.2 V for 2 uA of load, a 60 mV dip 200 ns after a switch at 14 us, and recovery within
+# the last 250 ns
 
 test rise-1 {first rise after a time, interpolated} -body {
     set time {0 1 2 3 4 5 6}
@@ -314,9 +315,10 @@ test low_time-1 {two low stretches, one cut by the window} -body {
     format %.2f [measure::low_time $time $values 0.5 8 1.2]
 } -result 3.00
 
-# READY rises at 3 us and is low at the samples between 14.1 and 14.15 us (49 ns as a linear signal), unless ready is 0; with ramp, VOUT rises
+# READY rises at 3 us and is low at the samples between 14.1 and 14.15 us (49 ns as a linear signal), unless ready is 0,
+# or it falls at 13.5 us where ready is fallen; with ramp, VOUT rises
 # linearly to 3.0 V at 4 us, so READY rises with VOUT at 2.25 V
-proc droop_case {name segb ready recovered {ramp 0}} {
+proc standby_case {name segb ready recovered {ramp 0}} {
     set rows {}
     for {set k 0} {$k <= 15000} {incr k} {
         set t [expr {$k * 1e-9}]
@@ -328,11 +330,16 @@ proc droop_case {name segb ready recovered {ramp 0}} {
             set v [expr {3.0 - 0.06 * exp(-((($t - 14.2e-6) / 100e-9) ** 2)) - (1 - $recovered) * 0.2 * ($t - 14e-6) / 1e-6}]
         }
         set en [expr {$t < 250e-9 ? 0 : 1.2}]
-        set level [expr {$ready && $t >= 3e-6 && !($t > 14.1e-6 && $t < 14.15e-6) ? 1.2 : 0}]
-        lappend rows [list $t $v $en $segb $level 1.2]
+        set level [expr {$ready ne "0" && $t >= 3e-6 && !($t > 14.1e-6 && $t < 14.15e-6) ? 1.2 : 0}]
+        if {$ready eq "fallen" && $t > 13.5e-6} {
+            set level 0
+        }
+        lappend rows [list $t $v 20e-6 2e-6 1.2 $en $level $segb]
     }
-    return [write_case $name "time v(vout) v(en) v(xdut.segb) v(ready) v(vdd)" $rows]
+    return [write_case $name $::standby_columns $rows]
 }
+
+set standby_columns "time v(vout) idd iout v(vdd) v(en) v(ready) v(xdut.segb)"
 
 proc measure_run {name folder} {
     set script [file join $::here .. scripts measure_run.tcl]
@@ -343,37 +350,45 @@ proc measure_run {name folder} {
     return $output
 }
 
-test droop-1 {dip against the settled standby mean} -body {
-    set path [droop_case droop.dat 0 1.2 1]
-    set output [measure_run droop $path]
+test standby-1 {standby window and dip against its settled mean} -body {
+    set path [standby_case standby.dat 0 1.2 1]
+    set output [measure_run standby $path]
+    regexp {vout_v = (\S+)} $output -> vout
+    regexp {idd_ua = (\S+)} $output -> idd
+    regexp {efficiency_pct = (\S+)} $output -> efficiency
     regexp {droop_mv = (\S+)} $output -> droop
     regexp {lowest_after_ns = (\S+)} $output -> when
     regexp {ready_us = (\S+)} $output -> ready
     regexp {ready_in_band = (\S+)} $output -> band
     regexp {ready_low_ns = (\S+)} $output -> low
-    list [format %.1f $droop] [expr {round($when)}] [format %.3f $ready] $band [expr {round($low)}]
-} -result {60.0 200 2.750 1 49}
+    list [format %.4f $vout] [format %.2f $idd] [format %.1f $efficiency] \
+        [format %.1f $droop] [expr {round($when)}] [format %.3f $ready] $band [expr {round($low)}]
+} -result {3.0000 20.00 25.0 60.0 200 2.750 1 49}
 
-test droop-5 {ready with the output still rising} -body {
-    set output [measure_run droop [droop_case droop.dat 0 1.2 1 1]]
+test standby-5 {ready with the output still rising} -body {
+    set output [measure_run standby [standby_case standby.dat 0 1.2 1 1]]
     regexp {ready_in_band = (\S+)} $output -> band
     set band
 } -result 0
 
-test droop-2 {segment B still running} -body {
-    measure_run droop [droop_case droop.dat 1.2 1.2 1]
+test standby-2 {segment B still running} -body {
+    measure_run standby [standby_case standby.dat 1.2 1.2 1]
 } -match glob -result {failed: *segment B is not parked*}
 
-test droop-3 {READY never rises} -body {
-    measure_run droop [droop_case droop.dat 0 0 1]
+test standby-3 {READY low at the switch} -body {
+    measure_run standby [standby_case standby.dat 0 fallen 1]
 } -match glob -result {failed: *READY is not high at the switch*}
 
-test droop-4 {output still falling at the end} -body {
-    measure_run droop [droop_case droop.dat 0 1.2 0]
+test standby-7 {READY never rises} -body {
+    measure_run standby [standby_case standby.dat 0 0 1]
+} -match glob -result {failed: *does not rise*}
+
+test standby-4 {output still falling at the end} -body {
+    measure_run standby [standby_case standby.dat 0 1.2 0]
 } -match glob -result {failed: *lowest VOUT falls in the last*}
 
 # after the switch the active ripple of 40 mV has troughs of equal depth, the last 0.1 mV the deepest
-test droop-6 {lowest trough of a regulated ripple in the last periods} -body {
+test standby-6 {lowest trough of a regulated ripple in the last periods} -body {
     set rows {}
     for {set k 0} {$k <= 150000} {incr k} {
         set t [expr {$k * 0.1e-9}]
@@ -385,13 +400,13 @@ test droop-6 {lowest trough of a regulated ripple in the last periods} -body {
             }
         }
         set en [expr {$t < 250e-9 ? 0 : 1.2}]
-        lappend rows [list $t $v $en 0 [expr {$t >= 3e-6 ? 1.2 : 0}] 1.2]
+        lappend rows [list $t $v 20e-6 2e-6 1.2 $en [expr {$t >= 3e-6 ? 1.2 : 0}] 0]
     }
-    set path [write_case droop.dat "time v(vout) v(en) v(xdut.segb) v(ready) v(vdd)" $rows]
-    set output [measure_run droop $path]
+    set path [write_case standby.dat $standby_columns $rows]
+    set output [measure_run standby $path]
     regexp {droop_mv = (\S+)} $output -> droop
     regexp {lowest_after_ns = (\S+)} $output -> when
     list [format %.1f $droop] [expr {$when > 900}]
 } -result {20.1 1}
 
-file delete [file join $cases droop.dat]
+file delete [file join $cases standby.dat]
