@@ -106,6 +106,10 @@ At slow_cold the standby start decides above for the first time after about 9 us
 
 The droop run also failed when its lowest VOUT fell in the last ten active periods, to catch a droop that was still deepening when the run ended. In the `.ci/run` of commit ec69dff the droop at fast_cold was 12 mV, no deeper than the troughs of the active ripple, and the run failed because its deepest trough (2.9881 V, within 0.1 mV of those at 14.6 and 14.7 us) happened to come last. The lowest may now fall in the last ten periods only where their cycle means pass the settling check, and the unit test `droop-6` holds such a regulated ripple while `droop-4` still fails a falling output.
 
+## One standby deck
+
+The standby deck and the droop deck each started the macro and regulated it in the standby range, so the two were merged into `tb/standby.sp`, which takes four whole-circuit runs out of the sign-off run. The deck starts from EN in the standby range at 4 MHz and 2 uA, regulates, parks segment B at the first decision above, and at 14 us switches RANGE, CLK and the load to the active range at one CLK edge. `measure_run.tcl standby` reads `vout_v`, `ripple_mv`, `idd_ua` and `efficiency_pct` over the standby window from 10 to 14 us, which must pass the settling check, and then the droop with the checks that the droop deck had (segment B parked and READY high at the switch, VOUT back within 2% of the standby mean in the last ten active periods). The standby figures used to come from a window of 5 to 13 us after a start in the active range, so they now describe a standby range entered from EN. `signoff sim` of the standby bench at typical on the old controller, with five other simulations on the machine, gave 3.0009 V, 13.0 mV of ripple, 21.6 uA, 15.0 mV of droop and 1.7 mV of drift in 49 minutes, and its 1 us means from 10 to 14 us lay within 2.9995 to 3.0016 V.
+
 ## Probes on nets
 
 The flat extraction renumbers devices, so `@n...[vth]` and `@n...[ids]` fail on the drawn array, and signoff does not rename a probe of a net inside a leaf cell of the array (`v(xpump.xarray.xs1a.gna)` gave "no such vector" on the extraction, where the net is `xs1a_gna`). The boosted gates are therefore pins of pump_unit, named by the array (S1A_GNA and so on), which gives them the same name on the schematic and on the extraction. The switches bench reads each threshold from a reference switch of the same size whose terminals are copies of the switch's own nodes, so the copies draw nothing from the pump. At slow_cold the margin read 302.4 mV both ways on the schematic. The returned charge is read through a 0 V source in series with the array's output pin. That current also carries the displacement charge of the output junctions and the charge that one PMOS returns while another delivers, so the figure differs from the first circuit's per-channel figure, which read 2.3 to 2.8%. `make sim RANGE=act CORNER=tt TEMP=25` gave 6.5% and `CORNER=ss TEMP=-40` 7.5%.
