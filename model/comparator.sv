@@ -11,28 +11,26 @@ module comparator_model (
 
     initial begin
         BELOW = 1'b0;
-        ABOVE = 1'b0;
+        ABOVE = 1'b1;
         SUPPLY_CHARGE = 0.0;
     end
 
-    // below when TAP plus the offset is under VREF, after the decision delay; a strobe that ends
-    // first, or whose inputs both sit under the lowest input that decides, leaves no decision
+    // the latch clears to above as the strobe starts, and is set to below when TAP plus the offset
+    // is under VREF, after the decision delay; a strobe that ends first, or whose inputs both sit
+    // under the lowest input that decides, stays above, and the latch holds until the next strobe
     always @(posedge CKP) begin
         logic below;
         logic decides;
         SUPPLY_CHARGE = SUPPLY_CHARGE + fits::comparator_charge;
+        BELOW = 1'b0;
+        ABOVE = 1'b1;
         below = TAP + fits::offset < VREF;
         decides = TAP > fits::input_floor || VREF > fits::input_floor;
         #(fits::decision_delay * 1e9);
-        if (CKP && decides) begin
-            BELOW = below;
-            ABOVE = ~below;
+        if (CKP && decides && below) begin
+            BELOW = 1'b1;
+            ABOVE = 1'b0;
         end
-    end
-
-    always @(negedge CKP) begin
-        BELOW = 1'b0;
-        ABOVE = 1'b0;
     end
 
 endmodule

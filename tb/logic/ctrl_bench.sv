@@ -2,13 +2,20 @@
 
 module ctrl_bench;
 
-    typedef enum logic [1:0] {BELOW_DECISION, ABOVE_DECISION, UNDECIDED} decision_t;
+    // the comparator's latched outputs as the controller sees them: cleared to above as each strobe
+    // starts, set to below when a decision below arrives, and held through CKP low
+    typedef enum logic [2:0] {
+        BELOW_DECISION, ABOVE_DECISION, UNDECIDED, LATE_BELOW, TURNS_ABOVE, TURNS_BELOW
+    } decision_t;
+
+    localparam real STROBE = 2.5;
+    localparam real CLEAR = 0.1;
 
     logic EN = 1'b1;
     logic RANGE = 1'b0;
     logic CKP = 1'b0;
     logic BELOW = 1'b0;
-    logic ABOVE = 1'b0;
+    logic ABOVE = 1'b1;
     logic PHASE, SEGB, READY, ENI, ENB;
 
     ctrl dut (.*);
@@ -22,14 +29,14 @@ module ctrl_bench;
     logic above_model;
     logic range_model;
     logic ready_model;
+    logic held_model;
     bit phase_known = 0;
     bit above_known = 0;
     bit range_known = 0;
     bit ready_known = 0;
+    bit held_known = 0;
     bit below_seen = 0;
     int belows_in_row = 0;
-    bit pending = 0;
-    decision_t pending_decision;
 
     bit [31:0] state = 32'h2545f491;
 
@@ -67,9 +74,49 @@ module ctrl_bench;
         if (SEGB !== value) fail(what);
     endfunction
 
-    // a strobe's decision is read at the next strobe
-    function automatic void read_decision(decision_t decision);
-        if (decision == BELOW_DECISION) begin
+    function automatic void expect_phase(logic value, string what);
+        checks++;
+        if (PHASE !== value) fail(what);
+    endfunction
+
+    // outputs move only at their own edge of CKP or as the enable falls, so SEGB never moves in
+    // the dead time that follows a phase edge
+    realtime strobe_start = -1.0;
+    realtime strobe_end = -1.0;
+    realtime enable_fall = -1.0;
+    always @(posedge CKP) strobe_start = $realtime;
+    always @(negedge CKP) strobe_end = $realtime;
+    always @(negedge EN) enable_fall = $realtime;
+
+    function automatic bit near(realtime moment);
+        return moment >= 0.0 && $realtime - moment < 0.01;
+    endfunction
+
+    always @(SEGB)
+        if ($realtime > 0.5 && !near(strobe_start) && !near(enable_fall)) begin
+            checks++;
+            fail("SEGB moved away from the start of a strobe");
+        end
+    always @(PHASE)
+        if ($realtime > 0.5 && !near(strobe_end) && !near(enable_fall)) begin
+            checks++;
+            fail("PHASE moved away from the end of a strobe");
+        end
+    always @(READY)
+        if ($realtime > 0.5 && !near(strobe_end) && !near(enable_fall)) begin
+            checks++;
+            fail("READY moved away from the end of a strobe");
+        end
+
+    // the decision as sampled at the end of the strobe
+    function automatic bit reads_below(decision_t decision);
+        return decision == BELOW_DECISION || decision == TURNS_BELOW;
+    endfunction
+
+    function automatic void sample_decision(bit below);
+        if (below) begin
+            if (phase_known) phase_model = ~phase_model;
+            held_model = 0;
             below_seen = 1;
             belows_in_row++;
             if (belows_in_row >= 8) begin
@@ -77,12 +124,26 @@ module ctrl_bench;
                 ready_known = 1;
             end
         end else begin
+            held_model = 1;
             belows_in_row = 0;
             if (below_seen) begin
                 ready_model = 1;
                 ready_known = 1;
             end
         end
+        held_known = 1;
+    endfunction
+
+    // the start of a strobe takes the range and the decision of the strobe before
+    function automatic void start_strobe();
+        if (held_known && held_model) begin
+            above_model = 1;
+            above_known = 1;
+        end else if (!held_known && !(above_known && above_model)) begin
+            above_known = 0;
+        end
+        range_model = RANGE;
+        range_known = 1;
     endfunction
 
     function automatic void disable_model();
@@ -90,13 +151,14 @@ module ctrl_bench;
         above_model = 0;
         range_model = 0;
         ready_model = 0;
+        held_model = 0;
         phase_known = 1;
         above_known = 1;
         range_known = 1;
         ready_known = 1;
+        held_known = 1;
         below_seen = 0;
         belows_in_row = 0;
-        pending = 0;
     endfunction
 
     task automatic set_enable(logic value);
@@ -110,59 +172,76 @@ module ctrl_bench;
         #0.01 check();
     endtask
 
-    // one strobe period: the strobe, the decision after a delay, and an optional enable or range edge
+    task automatic set_decision(logic below);
+        BELOW = below;
+        ABOVE = ~below;
+    endtask
+
+    // time within the period, and the enable or range edge still to come in it
+    real now;
+    real enable_edge;
+    real range_edge;
+
+    task automatic advance(real target);
+        forever begin
+            if (enable_edge >= 0.0 && enable_edge <= target && (range_edge < 0.0 || enable_edge <= range_edge)) begin
+                if (enable_edge > now) #(enable_edge - now);
+                set_enable(~EN);
+                now = (enable_edge > now ? enable_edge : now) + 0.01;
+                enable_edge = -1.0;
+            end else if (range_edge >= 0.0 && range_edge <= target) begin
+                if (range_edge > now) #(range_edge - now);
+                set_range(~RANGE);
+                now = (range_edge > now ? range_edge : now) + 0.01;
+                range_edge = -1.0;
+            end else begin
+                break;
+            end
+        end
+        if (target > now) begin
+            #(target - now);
+            now = target;
+        end
+    endtask
+
+    task automatic decide(logic below, real at);
+        advance(at);
+        set_decision(below);
+        #0.05 check();
+        now = now + 0.05;
+    endtask
+
+    // one strobe period: the strobe, the latched decision after a delay (for a decision that turns,
+    // again before the strobe ends; for a late one, after it), and an optional enable or range edge
     /* verilator lint_off ZERODLY */
     task automatic period(decision_t decision, real delay = 1.0, real length = 12.5,
                           real enable_at = -1.0, real range_at = -1.0);
-        real now;
+        real turn;
+        now = 0.0;
+        enable_edge = enable_at;
+        range_edge = range_at;
         CKP = 1;
-        if (EN) begin
-            if (pending) read_decision(pending_decision);
-            pending = 1;
-            pending_decision = decision;
-            range_model = RANGE;
-            range_known = 1;
-        end else begin
-            pending = 0;
-        end
+        if (EN) start_strobe();
+        #(CLEAR) set_decision(0);
         #0.05 check();
-        now = 0.06;
-        if (enable_at > 0.0 && enable_at < delay) begin
-            #(enable_at - now) set_enable(~EN);
-            now = enable_at + 0.01;
+        now = CLEAR + 0.05;
+
+        if (decision inside {BELOW_DECISION, TURNS_ABOVE, TURNS_BELOW}) decide(1, delay);
+        if (decision inside {TURNS_ABOVE, TURNS_BELOW}) begin
+            turn = (delay + STROBE) / 2.0;
+            decide(0, turn);
+            if (decision == TURNS_BELOW) decide(1, (turn + STROBE) / 2.0);
         end
 
-        #(delay - now);
-        if (decision == BELOW_DECISION) begin
-            BELOW = 1;
-            if (EN) phase_model = ~phase_model;
-        end else if (decision == ABOVE_DECISION) begin
-            ABOVE = 1;
-            if (EN) begin
-                above_model = 1;
-                above_known = 1;
-            end
-        end
+        advance(STROBE);
+        CKP = 0;
+        if (EN) sample_decision(reads_below(decision));
         #0.05 check();
-        now = delay + 0.06;
-        if (enable_at >= delay && enable_at < 2.5) begin
-            #(enable_at - now) set_enable(~EN);
-            now = enable_at + 0.01;
-        end
+        now = now + 0.05;
+        if (decision == LATE_BELOW) decide(1, delay);
 
-        #(2.5 - now) CKP = 0;
-        #0.2 BELOW = 0;
-        ABOVE = 0;
-        now = 2.7;
-        if (enable_at >= 2.7) begin
-            #(enable_at - now) set_enable(~EN);
-            now = enable_at + 0.01;
-        end
-        if (range_at > 0.0) begin
-            #(range_at - now) set_range(~RANGE);
-            now = range_at + 0.01;
-        end
-        #(length - 0.05 - now) check();
+        advance(length - 0.05);
+        check();
         #0.05;
     endtask
     /* verilator lint_on ZERODLY */
@@ -184,9 +263,7 @@ module ctrl_bench;
         $display("power-up state: PHASE %b SEGB %b READY %b", PHASE, SEGB, READY);
         check();
         periods(BELOW_DECISION, 8);
-        period(BELOW_DECISION);
         expect_ready(0, "ready left high by power-up after eight belows");
-        period(ABOVE_DECISION);
         period(ABOVE_DECISION);
         expect_ready(1, "ready after power-up, a below, then an above");
 
@@ -205,15 +282,42 @@ module ctrl_bench;
         period(BELOW_DECISION, 0.3);
         period(BELOW_DECISION, 2.0);
 
+        case_name = "late decision";
+        restart();
+        set_range(0);
+        period(BELOW_DECISION);
+        expect_phase(1, "a decision below toggles the phase at the end of the strobe");
+        period(LATE_BELOW, 2.6);
+        expect_phase(1, "a decision below 0.1 ns after the strobe ends reads as above");
+        period(LATE_BELOW, 3.2);
+        expect_phase(1, "a decision below 0.7 ns after the strobe ends reads as above");
+        expect_ready(1, "a late decision counts as above for ready");
+        period(BELOW_DECISION, 0.3);
+        expect_segb(0, "a late decision counts as above for segment b");
+        expect_phase(0, "the strobe after a late decision starts from above");
+
+        case_name = "turning decision";
+        restart();
+        period(TURNS_ABOVE, 0.5);
+        expect_phase(0, "a below that turns above before the strobe ends reads as above");
+        expect_ready(0, "a below that turns above is not a below for ready");
+        period(TURNS_BELOW, 0.5);
+        expect_phase(1, "a decision that turns below again before the strobe ends reads as below");
+        period(TURNS_ABOVE, 1.9);
+        expect_phase(1, "a late turn to above before the strobe ends reads as above");
+        expect_ready(1, "ready at the above that a turn gives after a below");
+        period(TURNS_BELOW, 1.9);
+        expect_phase(0, "a late turn back to below before the strobe ends reads as below");
+
         case_name = "segment b";
         restart();
         set_range(1);
         periods(BELOW_DECISION, 2);
         expect_segb(1, "segment b runs before the first above");
         period(UNDECIDED, 1.0, 12.5, -1.0, 5.0);
-        expect_segb(1, "an undecided strobe leaves segment b running");
+        expect_segb(1, "a range change waits for the strobe");
         period(ABOVE_DECISION, 2.0, 12.5, -1.0, 5.0);
-        expect_segb(0, "a range change waits for the strobe");
+        expect_segb(0, "an undecided strobe counts as above and segment b parks at the next strobe");
         period(BELOW_DECISION);
         expect_segb(1, "segment b follows the range at the strobe");
         period(BELOW_DECISION, 1.0, 12.5, -1.0, 4.0);
@@ -224,34 +328,34 @@ module ctrl_bench;
         expect_segb(1, "segment b runs from every rise of the enable");
         period(BELOW_DECISION);
         period(ABOVE_DECISION);
-        expect_segb(0, "segment b parks at the first above");
+        expect_segb(1, "segment b runs until the strobe after the first above");
+        period(BELOW_DECISION);
+        expect_segb(0, "segment b parks at the strobe after the first above, ahead of its phase edge");
 
         case_name = "ready";
         restart();
         periods(ABOVE_DECISION, 3);
         expect_ready(0, "ready needs a below first");
         period(BELOW_DECISION);
+        expect_ready(0, "ready waits for an above after the below");
         period(ABOVE_DECISION);
-        expect_ready(0, "ready reads the decision at the next strobe");
-        period(BELOW_DECISION);
         expect_ready(1, "ready at an above after a below");
-        periods(BELOW_DECISION, 6);
+        periods(BELOW_DECISION, 7);
         expect_ready(1, "seven belows in a row keep ready");
         period(ABOVE_DECISION);
         expect_ready(1, "seven belows in a row keep ready");
         periods(BELOW_DECISION, 7);
         period(UNDECIDED);
         expect_ready(1, "seven belows after an above keep ready");
-        periods(BELOW_DECISION, 8);
-        expect_ready(1, "the eighth below is read at the next strobe");
-        period(ABOVE_DECISION);
-        expect_ready(0, "ready falls after eight belows in a row");
+        periods(BELOW_DECISION, 7);
+        expect_ready(1, "seven belows in a row keep ready");
+        period(BELOW_DECISION);
+        expect_ready(0, "ready falls at the eighth below in a row");
         period(ABOVE_DECISION);
         expect_ready(1, "ready rises again at the next above");
         restart();
         expect_ready(0, "ready falls with the enable");
         period(BELOW_DECISION);
-        period(UNDECIDED);
         period(UNDECIDED);
         expect_ready(1, "an undecided strobe counts as above");
 
@@ -264,16 +368,16 @@ module ctrl_bench;
         case_name = "random";
         for (int i = 0; i < 4000; i++) begin
             automatic int unsigned pick = random_below(100);
-            automatic decision_t decision = pick < 50 ? BELOW_DECISION : pick < 88 ? ABOVE_DECISION : UNDECIDED;
-            automatic real delay = 0.3 + random_below(1701) / 1000.0;
+            automatic decision_t decision = pick < 46 ? BELOW_DECISION : pick < 80 ? ABOVE_DECISION :
+                pick < 88 ? UNDECIDED : pick < 92 ? LATE_BELOW : pick < 96 ? TURNS_ABOVE : TURNS_BELOW;
+            automatic real delay = decision == LATE_BELOW ? 2.6 + random_below(701) / 1000.0
+                                                          : 0.3 + random_below(1701) / 1000.0;
             automatic real length = random_below(20) == 0 ? 125.0 : 12.5;
             automatic real enable_at = -1.0;
             automatic real range_at = -1.0;
             if (random_below(100) < 2) begin
-                enable_at = 0.1 + random_below(12200) / 1000.0;
-                if (enable_at > delay - 0.05 && enable_at < delay + 0.1) enable_at = delay + 0.2;
+                enable_at = 0.2 + random_below(12100) / 1000.0;
                 if (enable_at > 2.4 && enable_at < 2.8) enable_at = 3.0;
-                if (enable_at > 12.3) enable_at = 12.3;
             end
             if (random_below(100) < 8) range_at = 3.0 + random_below(9000) / 1000.0;
             if (enable_at >= 0.0 && range_at >= 0.0 && range_at <= enable_at + 0.01) range_at = enable_at + 0.1;

@@ -27,18 +27,21 @@ module reset_test;
         CKP = 1'b0;
         BELOW = 1'b0;
         ABOVE = 1'b0;
+        // the latched decision, cleared to above at each strobe and set to below in the first
         repeat (4) begin
             #5 CKP = 1'b1;
+            ABOVE = 1'b1;
             #1 BELOW = 1'b1;
-            #1 sample();
-            #1 CKP = 1'b0;
-            BELOW = 1'b0;
-            RANGE = ~RANGE;
-            #1 CKP = 1'b1;
-            #1 ABOVE = 1'b1;
-            #1 sample();
-            #1 CKP = 1'b0;
             ABOVE = 1'b0;
+            #1 sample();
+            #1 CKP = 1'b0;
+            RANGE = ~RANGE;
+            #1 sample();
+            #1 CKP = 1'b1;
+            BELOW = 1'b0;
+            ABOVE = 1'b1;
+            #1 sample();
+            #1 CKP = 1'b0;
             #2 sample();
         end
         $display("unknown_outputs = %0d", $countones(unknown));
