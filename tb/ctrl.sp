@@ -20,27 +20,38 @@ xrenable enable_source en 0 rppd w=0.5u l=2u m=1 b=0
 vrange range_source 0 pwl(0 0 92.5n 0 92.7n {vdd} 208n {vdd} 208.2n 0)
 xrrange range_source range 0 rppd w=0.5u l=2u m=1 b=0
 
-* decisions 1 ns after the strobe, until 0.3 ns after it falls
-* below at strobes 0 1 2 6 to 13 15 16, above at 4 5 14, strobe 3 undecided
+* the comparator's latch: cleared to above 0.1 ns after each strobe starts, set to below 1 ns
+* after the strobe at strobes 0 1 2 6 to 13 15 16, and held until the next strobe starts; strobes
+* 4 5 14 decide above and strobe 3 does not decide, which reads as above
 vbelow below_source 0 pwl(0 0
-+ 26n 0 26.2n {vdd} 27.8n {vdd} 28n 0
-+ 38.5n 0 38.7n {vdd} 40.3n {vdd} 40.5n 0
-+ 51n 0 51.2n {vdd} 52.8n {vdd} 53n 0
-+ 101n 0 101.2n {vdd} 102.8n {vdd} 103n 0
-+ 113.5n 0 113.7n {vdd} 115.3n {vdd} 115.5n 0
-+ 126n 0 126.2n {vdd} 127.8n {vdd} 128n 0
-+ 138.5n 0 138.7n {vdd} 140.3n {vdd} 140.5n 0
-+ 151n 0 151.2n {vdd} 152.8n {vdd} 153n 0
-+ 163.5n 0 163.7n {vdd} 165.3n {vdd} 165.5n 0
-+ 176n 0 176.2n {vdd} 177.8n {vdd} 178n 0
-+ 188.5n 0 188.7n {vdd} 190.3n {vdd} 190.5n 0
-+ 213.5n 0 213.7n {vdd} 215.3n {vdd} 215.5n 0
-+ 226n 0 226.2n {vdd} 227.8n {vdd} 228n 0)
++ 26n 0 26.2n {vdd} 37.6n {vdd} 37.8n 0
++ 38.5n 0 38.7n {vdd} 50.1n {vdd} 50.3n 0
++ 51n 0 51.2n {vdd} 62.6n {vdd} 62.8n 0
++ 101n 0 101.2n {vdd} 112.6n {vdd} 112.8n 0
++ 113.5n 0 113.7n {vdd} 125.1n {vdd} 125.3n 0
++ 126n 0 126.2n {vdd} 137.6n {vdd} 137.8n 0
++ 138.5n 0 138.7n {vdd} 150.1n {vdd} 150.3n 0
++ 151n 0 151.2n {vdd} 162.6n {vdd} 162.8n 0
++ 163.5n 0 163.7n {vdd} 175.1n {vdd} 175.3n 0
++ 176n 0 176.2n {vdd} 187.6n {vdd} 187.8n 0
++ 188.5n 0 188.7n {vdd} 200.1n {vdd} 200.3n 0
++ 213.5n 0 213.7n {vdd} 225.1n {vdd} 225.3n 0
++ 226n 0 226.2n {vdd} 237.6n {vdd} 237.8n 0)
 xrbelow below_source below 0 rppd w=0.5u l=2u m=1 b=0
-vabove above_source 0 pwl(0 0
-+ 76n 0 76.2n {vdd} 77.8n {vdd} 78n 0
-+ 88.5n 0 88.7n {vdd} 90.3n {vdd} 90.5n 0
-+ 201n 0 201.2n {vdd} 202.8n {vdd} 203n 0)
+vabove above_source 0 pwl(0 {vdd}
++ 26n {vdd} 26.2n 0 37.6n 0 37.8n {vdd}
++ 38.5n {vdd} 38.7n 0 50.1n 0 50.3n {vdd}
++ 51n {vdd} 51.2n 0 62.6n 0 62.8n {vdd}
++ 101n {vdd} 101.2n 0 112.6n 0 112.8n {vdd}
++ 113.5n {vdd} 113.7n 0 125.1n 0 125.3n {vdd}
++ 126n {vdd} 126.2n 0 137.6n 0 137.8n {vdd}
++ 138.5n {vdd} 138.7n 0 150.1n 0 150.3n {vdd}
++ 151n {vdd} 151.2n 0 162.6n 0 162.8n {vdd}
++ 163.5n {vdd} 163.7n 0 175.1n 0 175.3n {vdd}
++ 176n {vdd} 176.2n 0 187.6n 0 187.8n {vdd}
++ 188.5n {vdd} 188.7n 0 200.1n 0 200.3n {vdd}
++ 213.5n {vdd} 213.7n 0 225.1n 0 225.3n {vdd}
++ 226n {vdd} 226.2n 0 237.6n 0 237.8n {vdd})
 xrabove above_source above 0 rppd w=0.5u l=2u m=1 b=0
 
 * controller, each output loaded by about 15 fF
@@ -52,7 +63,7 @@ xload_eni eni 0 cap_cmim w=3.2u l=3.2u m=1
 xload_ready ready 0 cap_cmim w=3.2u l=3.2u m=1
 
 .control
-save v(ckp) v(below) v(phase) v(segb) v(ready) v(enb) v(eni) i(vlogic)
+save v(ckp) v(below) v(above) v(phase) v(segb) v(ready) v(enb) v(eni) i(vlogic)
 tran 50p 250n 0 0.2n uic
 rusage trantime traniter tranpoints
 
@@ -66,7 +77,7 @@ compose sample values 15n 31n 43.5n 56n 68.5n 81n 93.5n 106n 118.5n 131n 143.5n 
 + 168.5n 181n 193.5n 206n 218.5n 231n 245n
 compose expect_phase values 0 1 0 1 1 1 1 0 1 0 1 0 1 0 1 1 0 1 0
 compose expect_segb values 1 1 1 1 1 0 0 1 1 1 1 1 1 1 1 1 0 0 1
-compose expect_ready values 0 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 1 0
+compose expect_ready values 0 0 0 0 1 1 1 1 1 1 1 1 1 1 0 1 1 1 0
 compose expect_eni values 0 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 0
 let i = 0
 while i < length(sample)
@@ -94,21 +105,21 @@ while i < length(sample)
   let i = i + 1
 end
 
-* below to phase, 50% at the controller's pins
-compose decisions values 26n 38.5n 51n 101n 113.5n 126n 138.5n 151n 163.5n 176n 188.5n 213.5n 226n
+* strobe end to phase at each decision below, 50% at the controller's pins
+compose strobes values 25n 37.5n 50n 100n 112.5n 125n 137.5n 150n 162.5n 175n 187.5n 212.5n 225n
 let delay_max = 0
 let delay_min = 1
 let i = 0
-while i < length(decisions)
-  let td = decisions[i] - 0.5n
-  let decided = -1
+while i < length(strobes)
+  let td = strobes[i] + 0.5n
+  let sampled = -1
   let toggled = -1
-  meas tran decided when v(below)=$&half rise=1 td=$&td
+  meas tran sampled when v(ckp)=$&half fall=1 td=$&td
   meas tran toggled when v(phase)=$&half cross=1 td=$&td
-  if decided lt 0 or toggled lt 0
+  if sampled lt 0 or toggled lt 0
     let failures = failures + 1
   else
-    let delay = toggled - decided
+    let delay = toggled - sampled
     if delay gt delay_max
       let delay_max = delay
     end
@@ -123,11 +134,11 @@ end
 let supply = 0
 meas tran supply avg i(vlogic) from=100n to=200n
 
-let below_to_phase_ns = delay_max*1e9
-let below_to_phase_min_ns = delay_min*1e9
+let strobe_end_to_phase_ns = delay_max*1e9
+let strobe_end_to_phase_min_ns = delay_min*1e9
 let logic_supply_ua = -supply*1e6
-echo "below_to_phase_ns = $&below_to_phase_ns"
-echo "below_to_phase_min_ns = $&below_to_phase_min_ns"
+echo "strobe_end_to_phase_ns = $&strobe_end_to_phase_ns"
+echo "strobe_end_to_phase_min_ns = $&strobe_end_to_phase_min_ns"
 echo "logic_supply_ua = $&logic_supply_ua"
 echo "failures = $&failures"
 .endc

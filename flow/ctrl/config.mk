@@ -16,13 +16,17 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# liberty's fanout limit of 8 binds the clock tree too
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# liberty's fanout limit of 8 binds the clock tree too; the tree takes no dummy load, which would
+# only balance the inverted branches at the cost of a cell switching at every strobe
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+    -distance_between_buffers 100 -dont_use_dummy_load
 
 # tracks on the cells' grid
 export MAKE_TRACKS = $(PROJECT_DIR)/flow/ctrl/tracks.tcl
 export FASTROUTE_TCL = $(PROJECT_DIR)/flow/ctrl/fastroute.tcl
+
+# the strobe's waveform, which global routing drops
+export POST_GLOBAL_ROUTE_TCL = $(PROJECT_DIR)/flow/ctrl/clock.tcl
 
 # decap cells are left out, and the fill goes in before detailed routing, where it stays clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
