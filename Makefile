@@ -30,7 +30,7 @@ build/netlist/%.spice: cells/%.sch
 # the controller through the OpenROAD flow, and its routed netlist as kit cells
 flow: build/netlist/ctrl.spice
 
-$(FLOW_RESULTS)/6_final.v: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/ctrl.sdc flow/ctrl/tracks.tcl flow/ctrl/fastroute.tcl flow/ctrl/fill.tcl scripts/flow.tcl
+$(FLOW_RESULTS)/6_final.v: rtl/ctrl.sv flow/ctrl/config.mk flow/ctrl/ctrl.sdc flow/ctrl/tracks.tcl flow/ctrl/fastroute.tcl flow/ctrl/fill.tcl flow/ctrl/clock.tcl scripts/flow.tcl
 	tclsh scripts/flow.tcl run
 
 build/netlist/ctrl.spice: $(FLOW_RESULTS)/6_final.v scripts/flow_spice.tcl
