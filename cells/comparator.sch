@@ -120,118 +120,64 @@ C {devices/lab_pin.sym} 1170 130 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1170 100 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {matches MAN} 1210 120 0 0 0.2 0.2 {}
 
-T {Latch inputs are taken behind the first output stage. A latch on x and y loads them by its state and gave hysteresis.} 880 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 350 0 0 {name=MABP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 320 0 1 {name=l111 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 350 0 0 {name=l112 sig_type=std_logic lab=abovefirst}
-C {devices/lab_pin.sym} 920 380 0 1 {name=l113 sig_type=std_logic lab=aboveb}
-C {devices/lab_pin.sym} 920 350 0 1 {name=l114 sig_type=std_logic lab=VDD}
-T {minimum, drives the output stage and the latch} 960 370 0 0 0.2 0.2 {}
+T {The latch is set behind the first output stage, whose outputs abovefirst and belowfirst each drive one 1 um set NMOS, the load that the 0.5 um inverters before them put there. A latch on x and y loads them by its state and gave hysteresis.} 880 250 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=MABN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 470 0 1 {name=l115 sig_type=std_logic lab=aboveb}
-C {devices/lab_pin.sym} 880 500 0 0 {name=l116 sig_type=std_logic lab=abovefirst}
-C {devices/lab_pin.sym} 920 530 0 1 {name=l117 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 500 0 1 {name=l118 sig_type=std_logic lab=VSS}
-T {minimum, drives the output stage and the latch} 960 520 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1150 350 0 0 {name=MBBP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1170 320 0 1 {name=l119 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1130 350 0 0 {name=l120 sig_type=std_logic lab=belowfirst}
-C {devices/lab_pin.sym} 1170 380 0 1 {name=l121 sig_type=std_logic lab=belowb}
-C {devices/lab_pin.sym} 1170 350 0 1 {name=l122 sig_type=std_logic lab=VDD}
-T {matches MABP} 1210 370 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1150 500 0 0 {name=MBBN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1170 470 0 1 {name=l123 sig_type=std_logic lab=belowb}
-C {devices/lab_pin.sym} 1130 500 0 0 {name=l124 sig_type=std_logic lab=belowfirst}
-C {devices/lab_pin.sym} 1170 530 0 1 {name=l125 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1170 500 0 1 {name=l126 sig_type=std_logic lab=VSS}
-T {matches MABN} 1210 520 0 0 0.2 0.2 {}
-
-T {NAND latch, set by belowb low, reset by aboveb low} 1380 -160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -50 0 0 {name=MHELDP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -80 0 1 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1380 -50 0 0 {name=l62 sig_type=std_logic lab=belowb}
-C {devices/lab_pin.sym} 1420 -20 0 1 {name=l63 sig_type=std_logic lab=HELD}
-C {devices/lab_pin.sym} 1420 -50 0 1 {name=l64 sig_type=std_logic lab=VDD}
-T {minimum, drives only the latch} 1460 -30 0 0 0.2 0.2 {}
+T {latch: two cross-coupled inverters, HELD high is below. MSETB pulls heldb low when belowfirst rises (a decision below), MSETA pulls HELD low when abovefirst rises, and the clear stack pulls HELD low at each strobe start, so the latch reads above until a decision below sets it, and it holds through CKP low. Setting from the first stage leaves one gate between y and the latch, for the 2 ns decision} 1380 -160 0 0 0.3 0.3 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -50 0 0 {name=MHELDP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1670 -80 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1630 -50 0 0 {name=l66 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 1670 -20 0 1 {name=l67 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 1670 -50 0 1 {name=l68 sig_type=std_logic lab=VDD}
-T {holds HELD high} 1710 -30 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 100 0 0 {name=MHELDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 70 0 1 {name=l69 sig_type=std_logic lab=HELD}
-C {devices/lab_pin.sym} 1380 100 0 0 {name=l70 sig_type=std_logic lab=belowb}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l71 sig_type=std_logic lab=sets}
-C {devices/lab_pin.sym} 1420 100 0 1 {name=l72 sig_type=std_logic lab=VSS}
-T {minimum, drives only the latch} 1460 120 0 0 0.2 0.2 {}
+T {holds HELD high; the 1 um clear stack and MSETA overpower it} 1710 -30 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=MHELDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1420 220 0 1 {name=l73 sig_type=std_logic lab=sets}
+C {devices/lab_pin.sym} 1420 220 0 1 {name=l73 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 1380 250 0 0 {name=l74 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 1420 280 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1420 250 0 1 {name=l76 sig_type=std_logic lab=VSS}
-T {kit-like NAND stack} 1460 270 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -50 0 0 {name=MHELDBP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 -80 0 1 {name=l77 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1880 -50 0 0 {name=l78 sig_type=std_logic lab=aboveb}
-C {devices/lab_pin.sym} 1920 -20 0 1 {name=l79 sig_type=std_logic lab=heldb}
-C {devices/lab_pin.sym} 1920 -50 0 1 {name=l80 sig_type=std_logic lab=VDD}
-T {matches MHELDP1} 1960 -30 0 0 0.2 0.2 {}
+T {minimum, the latch inverters are overpowered by the set devices and the clear stack} 1460 270 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -50 0 0 {name=MHELDBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2170 -80 0 1 {name=l81 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2130 -50 0 0 {name=l82 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 2170 -20 0 1 {name=l83 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 2170 -50 0 1 {name=l84 sig_type=std_logic lab=VDD}
-T {matches MHELDP2} 2210 -30 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 100 0 0 {name=MHELDBN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 70 0 1 {name=l85 sig_type=std_logic lab=heldb}
-C {devices/lab_pin.sym} 1880 100 0 0 {name=l86 sig_type=std_logic lab=aboveb}
-C {devices/lab_pin.sym} 1920 130 0 1 {name=l87 sig_type=std_logic lab=resets}
-C {devices/lab_pin.sym} 1920 100 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {matches MHELDN1} 1960 120 0 0 0.2 0.2 {}
+T {holds heldb high in the above state; MSETB (1 um) overpowers it} 2210 -30 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 250 0 0 {name=MHELDBN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1920 220 0 1 {name=l89 sig_type=std_logic lab=resets}
+C {devices/lab_pin.sym} 1920 220 0 1 {name=l89 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 1880 250 0 0 {name=l90 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 1920 280 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 250 0 1 {name=l92 sig_type=std_logic lab=VSS}
 T {matches MHELDN2} 1960 270 0 0 0.2 0.2 {}
 
 
-T {output stage, drives the controller's flip-flop clocks} 880 760 0 0 0.3 0.3 {}
+T {output stage from the latch: ABOVE is HELD inverted and BELOW is heldb inverted, so both are latched and complementary; they drive the D inputs of the controller's flops and their wire} 880 760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 850 0 0 {name=MADP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 820 0 1 {name=l127 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 880 850 0 0 {name=l128 sig_type=std_logic lab=aboveb}
+C {devices/lab_pin.sym} 880 850 0 0 {name=l128 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l129 sig_type=std_logic lab=ABOVE}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l130 sig_type=std_logic lab=VDD}
-T {strong pull-up, fast rising edge into a clock pin} 960 870 0 0 0.2 0.2 {}
+T {2 um pull-up and 1 um pull-down drive a flop's D input and about 20 fF of wire in well under 0.1 ns; the 3 um of gate is a small load on the latch} 960 870 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MADN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l131 sig_type=std_logic lab=ABOVE}
-C {devices/lab_pin.sym} 880 1000 0 0 {name=l132 sig_type=std_logic lab=aboveb}
+C {devices/lab_pin.sym} 880 1000 0 0 {name=l132 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 920 1030 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 920 1000 0 1 {name=l134 sig_type=std_logic lab=VSS}
-T {clears the output in the reset phase} 960 1020 0 0 0.2 0.2 {}
+T {pulls ABOVE low while the latch holds below} 960 1020 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 850 0 0 {name=MBDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1170 820 0 1 {name=l135 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1130 850 0 0 {name=l136 sig_type=std_logic lab=belowb}
+C {devices/lab_pin.sym} 1130 850 0 0 {name=l136 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 1170 880 0 1 {name=l137 sig_type=std_logic lab=BELOW}
 C {devices/lab_pin.sym} 1170 850 0 1 {name=l138 sig_type=std_logic lab=VDD}
 T {matches MADP} 1210 870 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 1000 0 0 {name=MBDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1170 970 0 1 {name=l139 sig_type=std_logic lab=BELOW}
-C {devices/lab_pin.sym} 1130 1000 0 0 {name=l140 sig_type=std_logic lab=belowb}
+C {devices/lab_pin.sym} 1130 1000 0 0 {name=l140 sig_type=std_logic lab=heldb}
 C {devices/lab_pin.sym} 1170 1030 0 1 {name=l141 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1170 1000 0 1 {name=l142 sig_type=std_logic lab=VSS}
 T {matches MADN} 1210 1020 0 0 0.2 0.2 {}
@@ -249,3 +195,74 @@ C {devices/lab_pin.sym} 230 550 0 0 {name=l148 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 270 580 0 1 {name=l149 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 270 550 0 1 {name=l150 sig_type=std_logic lab=VSS}
 T {matches MNEUT1} 310 570 0 0 0.2 0.2 {}
+
+T {clear pulse: CKP and its delayed complement ckpdn are both high for the delay of three inverters after CKP rises, about 0.2 ns, and the stack pulls HELD low then; CKP falling makes no pulse} 1380 460 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MCD1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1380 600 0 0 {name=l202 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 1420 630 0 1 {name=l203 sig_type=std_logic lab=ckpd1}
+C {devices/lab_pin.sym} 1420 600 0 1 {name=l204 sig_type=std_logic lab=VDD}
+T {first delay inverter, minimum, a small load on CKP} 1460 620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 750 0 0 {name=MCD1N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1420 720 0 1 {name=l205 sig_type=std_logic lab=ckpd1}
+C {devices/lab_pin.sym} 1380 750 0 0 {name=l206 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 1420 780 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1420 750 0 1 {name=l208 sig_type=std_logic lab=VSS}
+T {matches MCD1P} 1460 770 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 600 0 0 {name=MCD2P l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 570 0 1 {name=l209 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1630 600 0 0 {name=l210 sig_type=std_logic lab=ckpd1}
+C {devices/lab_pin.sym} 1670 630 0 1 {name=l211 sig_type=std_logic lab=ckpd2}
+C {devices/lab_pin.sym} 1670 600 0 1 {name=l212 sig_type=std_logic lab=VDD}
+T {long channel sets most of the pulse width} 1710 620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 750 0 0 {name=MCD2N l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1670 720 0 1 {name=l213 sig_type=std_logic lab=ckpd2}
+C {devices/lab_pin.sym} 1630 750 0 0 {name=l214 sig_type=std_logic lab=ckpd1}
+C {devices/lab_pin.sym} 1670 780 0 1 {name=l215 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1670 750 0 1 {name=l216 sig_type=std_logic lab=VSS}
+T {long channel sets most of the pulse width} 1710 770 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 600 0 0 {name=MCD3P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 570 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1880 600 0 0 {name=l218 sig_type=std_logic lab=ckpd2}
+C {devices/lab_pin.sym} 1920 630 0 1 {name=l219 sig_type=std_logic lab=ckpdn}
+C {devices/lab_pin.sym} 1920 600 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {restores the edge into the stack} 1960 620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 750 0 0 {name=MCD3N l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1920 720 0 1 {name=l221 sig_type=std_logic lab=ckpdn}
+C {devices/lab_pin.sym} 1880 750 0 0 {name=l222 sig_type=std_logic lab=ckpd2}
+C {devices/lab_pin.sym} 1920 780 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1920 750 0 1 {name=l224 sig_type=std_logic lab=VSS}
+T {matches MCD3P} 1960 770 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 600 0 0 {name=MCLR1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 570 0 1 {name=l225 sig_type=std_logic lab=HELD}
+C {devices/lab_pin.sym} 2130 600 0 0 {name=l226 sig_type=std_logic lab=CKP}
+C {devices/lab_pin.sym} 2170 630 0 1 {name=l227 sig_type=std_logic lab=clrmid}
+C {devices/lab_pin.sym} 2170 600 0 1 {name=l228 sig_type=std_logic lab=VSS}
+T {clear stack, 1 um in series twice, about twice the 0.5 um PMOS that holds HELD high, so it clears the latch; a below set that comes during the pulse wins once ckpdn falls} 2210 620 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 750 0 0 {name=MCLR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2170 720 0 1 {name=l229 sig_type=std_logic lab=clrmid}
+C {devices/lab_pin.sym} 2130 750 0 0 {name=l230 sig_type=std_logic lab=ckpdn}
+C {devices/lab_pin.sym} 2170 780 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2170 750 0 1 {name=l232 sig_type=std_logic lab=VSS}
+T {matches MCLR1} 2210 770 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=MSETA l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 920 320 0 1 {name=l111 sig_type=std_logic lab=HELD}
+C {devices/lab_pin.sym} 880 350 0 0 {name=l112 sig_type=std_logic lab=abovefirst}
+C {devices/lab_pin.sym} 920 380 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 920 350 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {reset by a decision above: only confirms the cleared state, and matches MSETB so that abovefirst and belowfirst carry equal loads} 960 370 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 1150 350 0 0 {name=MSETB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1170 320 0 1 {name=l119 sig_type=std_logic lab=heldb}
+C {devices/lab_pin.sym} 1130 350 0 0 {name=l120 sig_type=std_logic lab=belowfirst}
+C {devices/lab_pin.sym} 1170 380 0 1 {name=l121 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1170 350 0 1 {name=l122 sig_type=std_logic lab=VSS}
+T {set by a decision below: 1 um against the 0.5 um PMOS that holds heldb high trips near 0.45 V of belowfirst, about the threshold of the 0.5 um inverter it replaces, and the latch regenerates from there} 1210 370 0 0 0.2 0.2 {}

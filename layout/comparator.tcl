@@ -149,18 +149,22 @@ set halves [dict create]
 # rows from the bottom: small NMOS, input pair, latch NMOS, latch PMOS, small PMOS.
 # pairs are interdigitated so that the mirror about the centre maps each side
 # onto the other (p onto q, x onto y), which keeps their wiring loads equal.
-# the first output stage sits at the ends of the latch rows, so x and y stay in
-# the two latch rows; the rest of the output and the held latch sit left (above)
-# and right (below) of the tail.
+# the first output stage and the latch's set devices sit at the ends of the latch
+# rows, so x and y stay in the two latch rows; the latch, its clear stack and delay
+# chain and the output drivers sit in the outer rows, the above side and the chain
+# left of the tail and the below side and the clear stack right of it.
 set rowsmall {
-    {MHELDBN2 n 0.5 0.13 resets HELD VSS}
-    {MHELDBN1 n 0.5 0.13 heldb aboveb resets}
-    {MADN n 1 0.13 ABOVE aboveb VSS}
+    {MCD1N n 0.5 0.13 ckpd1 CKP VSS}
+    {MCD2N n 0.5 0.5 ckpd2 ckpd1 VSS}
+    {MCD3N n 0.5 0.13 ckpdn ckpd2 VSS}
+    {MHELDN2 n 0.5 0.13 HELD heldb VSS}
+    {MADN n 1 0.13 ABOVE HELD VSS}
     {MTAIL1 n 3 0.13 tail CKP VSS}
     {MTAIL2 n 3 0.13 tail CKP VSS}
-    {MBDN n 1 0.13 BELOW belowb VSS}
-    {MHELDN1 n 0.5 0.13 HELD belowb sets}
-    {MHELDN2 n 0.5 0.13 sets heldb VSS}
+    {MBDN n 1 0.13 BELOW heldb VSS}
+    {MHELDBN2 n 0.5 0.13 heldb HELD VSS}
+    {MCLR1 n 1 0.13 HELD CKP clrmid}
+    {MCLR2 n 1 0.13 clrmid ckpdn VSS}
 }
 set rowinput {
     {DIN1 n 4 0.8 VSS VSS VSS}
@@ -179,7 +183,7 @@ set rowinput {
     {DIN2 n 4 0.8 VSS VSS VSS}
 }
 set rowlatchn {
-    {MABN n 0.5 0.13 aboveb abovefirst VSS}
+    {MSETA n 1 0.13 HELD abovefirst VSS}
     {MAN n 2 0.13 abovefirst x VSS}
     {DN1 n 2 0.5 VSS VSS VSS}
     {MN1A n 2 0.5 x y p}
@@ -188,10 +192,9 @@ set rowlatchn {
     {MN2B n 2 0.5 y x q}
     {DN2 n 2 0.5 VSS VSS VSS}
     {MBN n 2 0.13 belowfirst y VSS}
-    {MBBN n 0.5 0.13 belowb belowfirst VSS}
+    {MSETB n 1 0.13 heldb belowfirst VSS}
 }
 set rowlatchp {
-    {MABP p 0.5 0.13 aboveb abovefirst VDD}
     {MAP p 0.5 0.3 abovefirst x VDD}
     {MRP p 1 0.13 p CKP VDD}
     {MRX p 1 0.13 x CKP VDD}
@@ -204,59 +207,60 @@ set rowlatchp {
     {MRY p 1 0.13 y CKP VDD}
     {MRQ p 1 0.13 q CKP VDD}
     {MBP p 0.5 0.3 belowfirst y VDD}
-    {MBBP p 0.5 0.13 belowb belowfirst VDD}
 }
 set rowsmallp {
-    {MHELDBP2 p 0.5 0.13 heldb HELD VDD}
-    {MHELDBP1 p 0.5 0.13 heldb aboveb VDD}
-    {MADP p 2 0.13 ABOVE aboveb VDD}
-    {MBDP p 2 0.13 BELOW belowb VDD}
-    {MHELDP1 p 0.5 0.13 HELD belowb VDD}
+    {MCD1P p 0.5 0.13 ckpd1 CKP VDD}
+    {MCD2P p 0.5 0.5 ckpd2 ckpd1 VDD}
+    {MCD3P p 0.5 0.13 ckpdn ckpd2 VDD}
     {MHELDP2 p 0.5 0.13 HELD heldb VDD}
+    {MADP p 2 0.13 ABOVE HELD VDD}
+    {MBDP p 2 0.13 BELOW heldb VDD}
+    {MHELDBP2 p 0.5 0.13 heldb HELD VDD}
 }
 
 # each channel holds the gate tracks of the row under it, then the
 # source and drain tracks of the row over it; g names a gate half, h the other
 set centre 14.6
 set y 1.0
-set y [channel h0 $y {tail aboveb/belowb ABOVE/BELOW resets/sets heldb HELD}]
+set y [channel h0 $y {tail ABOVE/BELOW ckpd1/clrmid ckpd2/heldb ckpdn HELD}]
 dict set trackof h0 VSS 0.3
 set base0 [expr {$y + 0.3}]
 set y [expr {$base0 + 3.0 + 0.4}]
-set y [channel g0 $y {CKP heldb aboveb/belowb HELD}]
+set y [channel g0 $y {CKP heldb HELD ckpd1 ckpd2/ckpdn}]
 set y [channel h1 $y {VSS p tail q VSS:2}]
 set base1 [expr {$y + 0.3}]
 set y [expr {$base1 + 4.0 + 0.4}]
 set y [channel g1 $y {TAP VREF}]
-set y [channel h2 $y {aboveb/belowb abovefirst/belowfirst VSS:3 x p VSS q y VSS:4}]
+set y [channel h2 $y {HELD/heldb abovefirst/belowfirst VSS:3 x p VSS q y VSS:4}]
 set base2 [expr {$y + 0.3}]
 set y [expr {$base2 + 2.0 + 0.4}]
 set y [channel g2 $y {gap x VSS:5 y gap abovefirst/belowfirst}]
 set y [expr {$y + 0.8}]
-set y [channel h3 $y {aboveb/belowb abovefirst/belowfirst VDD:1 x p VDD q y VDD:2}]
+set y [channel h3 $y {abovefirst/belowfirst VDD:1 x p VDD q y VDD:2}]
 set base3 [expr {$y + 0.3}]
 set y [expr {$base3 + 2.0 + 0.4}]
-set y [channel g3 $y {gap x CKP y gap abovefirst/belowfirst}]
-set y [channel h4 $y {heldb HELD VDD:5 aboveb/belowb ABOVE/BELOW VDD}]
+set y [channel g3 $y {gap x CKP y gap}]
+set y [channel h4 $y {ckpd1 ckpd2 ckpdn HELD/heldb VDD:5 ABOVE/BELOW VDD}]
 set base4 [expr {$y + 0.3}]
 set y [expr {$base4 + 2.0 + 0.4}]
-set y [channel g4 $y {heldb aboveb/belowb HELD}]
+set y [channel g4 $y {CKP ckpd1 ckpd2 heldb HELD}]
 set vddrail [expr {$y + 0.3}]
 dict set trackof g4 VDD $vddrail
 dict lappend tracknet 0.3 VSS
 dict lappend tracknet $vddrail VDD
 set rails [list 0.3 $vddrail]
 
-proc place {base entries pitch below above} {
+# shift moves a row whose two halves differ in length, so that its centre pair straddles the centre
+proc place {base entries pitch below above {shift 0}} {
     global centre
-    set start [expr {$centre - ([llength $entries] - 1) * $pitch / 2.0}]
+    set start [expr {$centre - ([llength $entries] - 1) * $pitch / 2.0 + $shift}]
     return [row $base $entries $pitch $start $below $above]
 }
-place $base0 $rowsmall 1.3 h0 g0
+place $base0 $rowsmall 1.3 h0 g0 -0.65
 place $base1 $rowinput 1.8 h1 g1
 place $base2 $rowlatchn 1.5 h2 g2
 place $base3 $rowlatchp 1.3 h3 g3
-place $base4 $rowsmallp 1.3 h4 g4
+place $base4 $rowsmallp 1.3 h4 g4 -1.95
 
 # columns: one Metal3 line a net that has more than one track.
 # pairs run up mirrored about the centre; the latch nets run up the middle,
@@ -267,9 +271,9 @@ set columns [dict create \
     tail $centre \
     CKP [list [expr {$centre - 3.75}] [expr {$centre + 3.75}]] \
     abovefirst [expr {$centre - 7.6}] belowfirst [expr {$centre + 7.6}] \
-    aboveb [expr {$centre - 9.0}] belowb [expr {$centre + 9.0}] \
+    ckpd1 [expr {$centre - 9.0}] ckpd2 [expr {$centre - 8.3}] ckpdn [expr {$centre + 9.0}] \
     ABOVE [expr {$centre - 6.4}] BELOW [expr {$centre + 6.4}] \
-    heldb [expr {$centre - 9.6}] HELD [expr {$centre + 9.6}] \
+    HELD [expr {$centre - 9.6}] heldb [expr {$centre + 9.6}] \
     VSS [list [expr {$centre - 13.0}] [expr {$centre + 13.0}]] \
     VDD [list [expr {$centre - 13.6}] [expr {$centre + 13.6}]]]
 set tracksof [dict create]
