@@ -28,10 +28,14 @@ xrstrobe strobe ckp 0 rppd w=2u l=3.59u m=1 b=0
 xdivider vout tap vref 0 divider
 xdut vdd 0 ckp tap vref below above held comparator
 
-* kit cell inputs as loads
-xloadbelow belowload below vdd 0 sg13g2_inv_1
-xloadabove aboveload above vdd 0 sg13g2_inv_1
-xloadheld heldload held vdd 0 sg13g2_inv_1
+* the controller's loads, as in tb/comparator_decision.sp: the D input of an sg13g2_dfrbp_1 and
+* 20 fF of wire on each latched output, the flops clocked by CKP through two sg13g2_buf_2
+xwirebelow below 0 cap_cmim w=3.65u l=3.65u m=1
+xwireabove above 0 cap_cmim w=3.65u l=3.65u m=1
+xclock0 clock0 ckp vdd 0 sg13g2_buf_2
+xclock1 clock1 clock0 vdd 0 sg13g2_buf_2
+xphase phase phase_n clock1 below vdd vdd 0 sg13g2_dfrbp_1
+xabove above_seen above_seen_n clock1 above vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 set num_threads=1
@@ -41,15 +45,36 @@ save vdd vout tap vref ckp below above held
 tran 100p 2.65u
 let half = v(vdd)[0]/2
 let ratio = v(tap)[0]/v(vout)[0]
-meas tran firstbelow when v(below)=$&half rise=1
-meas tran firstabove when v(above)=$&half rise=1
-if firstbelow >= firstabove
-  echo "error: no decision below ahead of the first decision above"
+
+* the outputs are latched and cleared to above at each strobe's start, so the decision of a strobe
+* is BELOW at the falling edge of CKP, where the controller samples it; the trip is at the first
+* strobe read as above after one read as below
+let strobes = 0
+let seenbelow = 0
+let k = 1
+while k le 212 and strobes eq 0
+  let sampleat = -1
+  meas tran sampleat when v(ckp)=$&half fall=$&k
+  if sampleat < 0
+    echo "error: strobe $&k has no falling edge"
+    quit 1
+  end
+  meas tran sampled find v(below) at=$&sampleat
+  if sampled > half
+    let seenbelow = 1
+  else
+    if seenbelow > 0
+      let strobes = k
+    end
+  end
+  let k = k + 1
+end
+if strobes eq 0
+  echo "error: no decision above after a decision below on the ramp"
   quit 1
 end
 
 * trip point, TAP less VREF at the strobe edge of the first decision above
-let strobes = floor((firstabove - 5n)/12.5n) + 1
 meas tran edge when v(ckp)=$&half rise=$&strobes
 meas tran tripup find v(tap) at=$&edge
 meas tran tripdown find v(vref) at=$&edge
@@ -60,7 +85,9 @@ set trip = "$&trip"
 set ratio = "$&ratio"
 
 * decision and kickback on the 8th strobe with TAP held 1 mV below, then above, the trip point.
-* the held level is corrected once from the input seen at that strobe edge.
+* the held level is corrected once from the input seen at that strobe edge. The decision is the
+* strobe edge to BELOW at half swing for the side below; an above decision leaves the outputs as
+* the clear set them, so its kickback is read over the same time from the strobe edge.
 * TAP settles over microseconds, so each input is taken about its own mean over the strobe period,
 * which is its undisturbed level once the strobes have run long enough.
 foreach side -1 1
@@ -81,11 +108,24 @@ foreach side -1 1
     set level = "$&level"
   end
   if $side < 0
+    let decided = -1
     meas tran decided when v(below)=$&half rise=1 td=$&start
+    if decided < 0
+      echo "error: no decision below at the 8th strobe"
+      quit 1
+    end
+    let decision = decided - start
   else
-    meas tran decided when v(above)=$&half rise=1 td=$&start
+    let sampleat = -1
+    meas tran sampleat when v(ckp)=$&half fall=8
+    meas tran sampled find v(below) at=$&sampleat
+    if sampleat < 0 or sampled > half
+      echo "error: the 8th strobe 1 mV above the trip point read below"
+      quit 1
+    end
+    let decision = $decision_below
+    let decided = start + decision
   end
-  let decision = decided - start
   let finish = start + 12.5n
   meas tran meantap avg v(tap) from=$&start to=$&finish
   meas tran meanref avg v(vref) from=$&start to=$&finish
@@ -108,9 +148,6 @@ foreach side -1 1
 end
 
 let decision_ns = $decision_below*1e9
-if $decision_above > $decision_below
-  let decision_ns = $decision_above*1e9
-end
 let kickback_mv = $kick_below*1000
 if $kick_above > $kick_below
   let kickback_mv = $kick_above*1000
