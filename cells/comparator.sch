@@ -159,7 +159,7 @@ C {devices/lab_pin.sym} 920 820 0 1 {name=l127 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l128 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 920 880 0 1 {name=l129 sig_type=std_logic lab=ABOVE}
 C {devices/lab_pin.sym} 920 850 0 1 {name=l130 sig_type=std_logic lab=VDD}
-T {2 um pull-up and 1 um pull-down drive a flop's D input and about 20 fF of wire in well under 0.1 ns; the 3 um of gate is a small load on the latch} 960 870 0 0 0.2 0.2 {}
+T {2 um pull-up and 1 um pull-down drive a flop's D input and about 20 fF of wire in about 0.1 ns at slow_cold; the 3 um of gate is a small load on the latch} 960 870 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1000 0 0 {name=MADN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 970 0 1 {name=l131 sig_type=std_logic lab=ABOVE}
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} 270 580 0 1 {name=l149 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 270 550 0 1 {name=l150 sig_type=std_logic lab=VSS}
 T {matches MNEUT1} 310 570 0 0 0.2 0.2 {}
 
-T {clear pulse: CKP and its delayed complement ckpdn are both high for the delay of three inverters after CKP rises, about 0.2 ns, and the stack pulls HELD low then; CKP falling makes no pulse} 1380 460 0 0 0.3 0.3 {}
+T {clear pulse: CKP and its delayed complement ckpdn are both high for the delay of three inverters after CKP rises, and the stack pulls HELD low then; CKP falling makes no pulse. The pulse is 0.15 to 0.27 ns on the schematic and 0.58 to 1.42 ns on the extraction, whose delay nodes carry 13 to 16 fF of wire, and the latch flips within it at every corner (heldb at half swing after 0.14 to 0.29 ns and 0.33 to 0.80 ns)} 1380 460 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MCD1P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 570 0 1 {name=l201 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 600 0 0 {name=l202 sig_type=std_logic lab=CKP}
@@ -244,7 +244,7 @@ C {devices/lab_pin.sym} 2170 570 0 1 {name=l225 sig_type=std_logic lab=HELD}
 C {devices/lab_pin.sym} 2130 600 0 0 {name=l226 sig_type=std_logic lab=CKP}
 C {devices/lab_pin.sym} 2170 630 0 1 {name=l227 sig_type=std_logic lab=clrmid}
 C {devices/lab_pin.sym} 2170 600 0 1 {name=l228 sig_type=std_logic lab=VSS}
-T {clear stack, 1 um in series twice, about twice the 0.5 um PMOS that holds HELD high, so it clears the latch; a below set that comes during the pulse wins once ckpdn falls} 2210 620 0 0 0.2 0.2 {}
+T {clear stack, 1 um in series twice, about twice the 0.5 um PMOS that holds HELD high, so it clears the latch; a below set during the pulse pulls heldb low, so BELOW rises at once, and HELD follows when ckpdn falls} 2210 620 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 750 0 0 {name=MCLR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2170 720 0 1 {name=l229 sig_type=std_logic lab=clrmid}
