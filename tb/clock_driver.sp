@@ -1,4 +1,4 @@
-clock driver and controller, 40 MHz, below and above pulses from sources
+clock driver and controller, 40 MHz, latched below decisions and above pulses from sources
 .param vdd=1.2
 .csparam vdd={vdd}
 
@@ -23,27 +23,38 @@ xrenable enable_source en 0 rppd w=0.5u l=2u m=1 b=0
 vrange range_source 0 pwl(0 0 137n 0 137.3n {vdd} 212n {vdd} 212.3n 0)
 xrrange range_source range 0 rppd w=0.5u l=2u m=1 b=0
 
-* decisions 2.0 ns after the clock edge, the comparator's share of the edge to plate budget
-* below at edges 2 3 5 8 9 11 12 14 15 17 18 23 24 28 29 31 32, above at 6 13 19 30
+* latched decisions: BELOW rises 2.0 ns after the clock edge, the comparator's 2 ns budget, and
+* holds until the clear at the next strobe's start (0.5 ns after that edge), as the comparator's
+* latch does; below at edges 2 3 5 8 9 11 12 14 15 17 18 23 24 28 29 31 32, above pulses at 6 13 19 30
 vbelow below_source 0 pwl(0 0
-+ 32.05n 0 32.25n {vdd} 33.35n {vdd} 33.55n 0
-+ 44.55n 0 44.75n {vdd} 45.85n {vdd} 46.05n 0
-+ 69.55n 0 69.75n {vdd} 70.85n {vdd} 71.05n 0
-+ 107.05n 0 107.25n {vdd} 108.35n {vdd} 108.55n 0
-+ 119.55n 0 119.75n {vdd} 120.85n {vdd} 121.05n 0
-+ 144.55n 0 144.75n {vdd} 145.85n {vdd} 146.05n 0
-+ 157.05n 0 157.25n {vdd} 158.35n {vdd} 158.55n 0
-+ 182.05n 0 182.25n {vdd} 183.35n {vdd} 183.55n 0
-+ 194.55n 0 194.75n {vdd} 195.85n {vdd} 196.05n 0
-+ 219.55n 0 219.75n {vdd} 220.85n {vdd} 221.05n 0
-+ 232.05n 0 232.25n {vdd} 233.35n {vdd} 233.55n 0
-+ 294.55n 0 294.75n {vdd} 295.85n {vdd} 296.05n 0
-+ 307.05n 0 307.25n {vdd} 308.35n {vdd} 308.55n 0
-+ 357.05n 0 357.25n {vdd} 358.35n {vdd} 358.55n 0
-+ 369.55n 0 369.75n {vdd} 370.85n {vdd} 371.05n 0
-+ 394.55n 0 394.75n {vdd} 395.85n {vdd} 396.05n 0
-+ 407.05n 0 407.25n {vdd} 408.35n {vdd} 408.55n 0)
++ 32.05n 0 32.25n {vdd} 43.05n {vdd} 43.25n 0
++ 44.55n 0 44.75n {vdd} 55.55n {vdd} 55.75n 0
++ 69.55n 0 69.75n {vdd} 80.55n {vdd} 80.75n 0
++ 107.05n 0 107.25n {vdd} 118.05n {vdd} 118.25n 0
++ 119.55n 0 119.75n {vdd} 130.55n {vdd} 130.75n 0
++ 144.55n 0 144.75n {vdd} 155.55n {vdd} 155.75n 0
++ 157.05n 0 157.25n {vdd} 168.05n {vdd} 168.25n 0
++ 182.05n 0 182.25n {vdd} 193.05n {vdd} 193.25n 0
++ 194.55n 0 194.75n {vdd} 205.55n {vdd} 205.75n 0
++ 219.55n 0 219.75n {vdd} 230.55n {vdd} 230.75n 0
++ 232.05n 0 232.25n {vdd} 243.05n {vdd} 243.25n 0
++ 294.55n 0 294.75n {vdd} 305.55n {vdd} 305.75n 0
++ 307.05n 0 307.25n {vdd} 318.05n {vdd} 318.25n 0
++ 357.05n 0 357.25n {vdd} 368.05n {vdd} 368.25n 0
++ 369.55n 0 369.75n {vdd} 380.55n {vdd} 380.75n 0
++ 394.55n 0 394.75n {vdd} 405.55n {vdd} 405.75n 0
++ 407.05n 0 407.25n {vdd} 418.05n {vdd} 418.25n 0)
 xrbelow below_source below 0 rppd w=0.5u l=2u m=1 b=0
+
+* the controller samples BELOW at the falling edge of CKP through its clock tree. The routed netlist
+* here still clocks its PHASE flop by its BELOW pin, so that pin takes a stand-in for the sampling:
+* CKP through the routed tree's two sg13g2_buf_2, and an sg13g2_nor2b_1 that rises as the buffered
+* CKP falls while BELOW is high. PHASE then moves at the falling edge of CKP plus the tree, the gate
+* (about the inverter that a falling-edge flop needs) and the flop's clock to Q, as it will with
+* the rerouted controller
+xtree0 tree0 ckp vdd_logic 0 sg13g2_buf_2
+xtree1 tree1 tree0 vdd_logic 0 sg13g2_buf_2
+xsample below_clock tree1 below vdd_logic 0 sg13g2_nor2b_1
 vabove above_source 0 pwl(0 0
 + 82.05n 0 82.25n {vdd} 83.35n {vdd} 83.55n 0
 + 169.55n 0 169.75n {vdd} 170.85n {vdd} 171.05n 0
@@ -52,13 +63,14 @@ vabove above_source 0 pwl(0 0
 xrabove above_source above 0 rppd w=0.5u l=2u m=1 b=0
 
 * blocks
-xctrl vdd_logic 0 en range ckp below above phase segb enb eni ready ctrl
+xctrl vdd_logic 0 en range ckp below_clock above phase segb enb eni ready ctrl
 xdriver vdd_driver 0 clk eni phase segb ckp
 + ph1_sega ph2_sega ph1n_sega ph2n_sega pla_sega plb_sega
 + ph1_segb ph2_segb ph1n_segb ph2n_segb pla_segb plb_segb clock_driver
 
-* comparator clock gate
-xcomparator_gate ckp 0 cap_cmim w=3.65u l=3.65u m=1
+* the extracted comparator's CKP, which takes 39 fF of charge per volt at typical (gates, the
+* delay chain of its latch clear and 19 fF of wire)
+xcomparator_gate ckp 0 cap_cmim w=5.1u l=5.1u m=1
 
 * pump stand-in: flying capacitors of 1.8 pF and 0.1 pF of bottom plate a unit,
 * 0.1 pF of boost load a unit on each phase line, 3 units in segment A and 9 in B
@@ -88,7 +100,7 @@ xload_ph1n_segb ph1n_segb_load 0 cap_cmim w=24.5u l=24.5u m=1
 xload_ph2n_segb ph2n_segb_load 0 cap_cmim w=24.5u l=24.5u m=1
 
 .control
-save v(clk) v(below) v(ckp)
+save v(clk) v(below) v(ckp) v(phase) v(xctrl.clknet_1_0__leaf_CKP) v(xctrl.clknet_1_1__leaf_CKP)
 + v(ph1_sega) v(ph2_sega) v(ph1n_sega) v(ph2n_sega) v(pla_sega) v(plb_sega)
 + v(ph1_segb) v(ph2_segb) v(ph1n_segb) v(ph2n_segb) v(pla_segb) v(plb_segb)
 + i(vdriver) i(vlogic)
@@ -102,7 +114,9 @@ let dead_min = 1
 let dead_max = 0
 let gap_min = 1
 let edge_max = 0
-let below_max = 0
+let sample_max = 0
+let phase_plate_max = 0
+let insertion_max = 0
 
 * below decisions, 50% at the source, and the phase they select (1 for phase 1)
 compose toggles values 32.15n 44.65n 69.65n 107.15n 119.65n 144.65n 157.15n 182.15n 194.65n
@@ -155,11 +169,13 @@ foreach pass 1 2
     let tclock = t0 - 2.6n
     meas tran edge when v(clk)=$&half cross=1 td=$&tclock
     let tdecision = t0 - 0.5n
-    meas tran decision when v(below)=$&half rise=1 td=$&tdecision
+    meas tran decision when v(ckp)=$&half fall=1 td=$&tdecision
     if fall lt 0 or rise lt 0 or complement_fall lt 0 or complement_rise lt 0
       let failures = failures + 1
     end
-    if pa lt 0 or pb lt 0 or edge lt 0 or decision lt 0
+    let moved = -1
+    meas tran moved when v(phase)=$&half cross=1 td=$&t0
+    if pa lt 0 or pb lt 0 or edge lt 0 or decision lt 0 or moved lt 0
       let failures = failures + 1
     end
     let plate = pa
@@ -183,8 +199,11 @@ foreach pass 1 2
     if plate - edge gt edge_max
       let edge_max = plate - edge
     end
-    if plate - decision gt below_max
-      let below_max = plate - decision
+    if plate - decision gt sample_max
+      let sample_max = plate - decision
+    end
+    if plate - moved gt phase_plate_max
+      let phase_plate_max = plate - moved
     end
     let i = i + 1
   end
@@ -221,8 +240,18 @@ while k le 32
     meas tran edge when v(clk)=$&half cross=1 td=$&tk
     meas tran up when v(ckp)=$&half rise=1 td=$&tk
     meas tran down when v(ckp)=$&half fall=1 td=$&up
-    if edge lt 0 or up lt 0 or down lt 0
+    let leaf0 = -1
+    let leaf1 = -1
+    meas tran leaf0 when v(xctrl.clknet_1_0__leaf_CKP)=$&half fall=1 td=$&down
+    meas tran leaf1 when v(xctrl.clknet_1_1__leaf_CKP)=$&half fall=1 td=$&down
+    if edge lt 0 or up lt 0 or down lt 0 or leaf0 lt 0 or leaf1 lt 0
       let failures = failures + 1
+    end
+    if leaf0 - down gt insertion_max
+      let insertion_max = leaf0 - down
+    end
+    if leaf1 - down gt insertion_max
+      let insertion_max = leaf1 - down
     end
     if down - up lt strobe_min
       let strobe_min = down - up
@@ -299,14 +328,18 @@ else
   echo "complement_gap_ns = $&value"
   let value = edge_max*1e9
   echo "edge_to_plate_ns = $&value"
-  let value = below_max*1e9
-  echo "below_to_plate_ns = $&value"
+  let value = sample_max*1e9
+  echo "sample_to_plate_ns = $&value"
+  let value = phase_plate_max*1e9
+  echo "phase_to_plate_ns = $&value"
   let value = strobe_min*1e9
   echo "strobe_ns = $&value"
   let value = strobe_max*1e9
   echo "strobe_max_ns = $&value"
   let value = strobe_delay*1e9
   echo "strobe_delay_ns = $&value"
+  let value = insertion_max*1e9
+  echo "clock_insertion_ns = $&value"
   echo "parked_phase_max_v = $&phase_max"
   echo "parked_complement_min_v = $&complement_min"
   echo "parked_plate_swing_v = $&plate_swing"
