@@ -14,7 +14,7 @@ TEMP ?= 25
 VDD ?=
 JOBS ?= 4
 
-.PHONY: all netlist flow logic sim test unit signoff mc crossings layout pex model records datasheet clean
+.PHONY: all netlist flow logic sim test unit signoff mc crossings layout pex model records datasheet decision clean
 
 all: netlist
 
@@ -80,6 +80,10 @@ build/layout/comparator.gds: layout/comparator.tcl
 # fits at every corner from the extraction, then the model and the transistors through a start-up
 model: netlist layout
 	tclsh scripts/model.tcl all $(JOBS)
+
+# the decision bench on the extracted comparator and the sampling flop, outside CI
+decision: netlist layout
+	tclsh scripts/decision.tcl
 
 # the model's long records, outside CI
 records:

@@ -86,6 +86,7 @@ The first runs the whole macro on its schematic in ngspice in the active range a
 | `make mc [JOBS=<n>]` | runs the 30 fixed-seed mismatch samples of the comparator and the divider at typical and prints the offset sigma, the divider's sigma at VOUT and the regulated VOUT at 3 sigma |
 | `make crossings [JOBS=<n>]` | runs each block's shortest bench at the crossings of the specification's ranges outside the sign-off corners |
 | `make model [JOBS=<n>]` | fits the model at each corner from the extracted core into `model/fits/`, runs the model and the transistors through a start-up at each corner and prints the model's errors |
+| `make decision` | runs the decision bench on the extracted comparator, its latch and the sampling flop at slow_cold and at the slow 125 C 1.08 V crossing and prints the resolution time constant, the latest plate edge and the mean time between late plate edges |
 | `make records` | runs the model's long records (standby and wake at 125 C, sleep and wake, load steps) into `doc/records/` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last sign-off run and the records, and the results table of this file |
 | `make unit` | runs the Tcl unit tests of the measurement and plotting code |
