@@ -142,7 +142,6 @@ foreach side -1 1
     set decision_below = "$&decision"
     set kick_below = "$&kick"
   else
-    set decision_above = "$&decision"
     set kick_above = "$&kick"
   end
 end
