@@ -1,4 +1,4 @@
-clock driver and controller, 40 MHz, latched below decisions and above pulses from sources
+clock driver and controller, 40 MHz, latched decisions from a source
 .param vdd=1.2
 .csparam vdd={vdd}
 
@@ -25,7 +25,7 @@ xrrange range_source range 0 rppd w=0.5u l=2u m=1 b=0
 
 * latched decisions: BELOW rises 2.0 ns after the clock edge, the comparator's 2 ns budget, and
 * holds until the clear at the next strobe's start (0.5 ns after that edge), as the comparator's
-* latch does; below at edges 2 3 5 8 9 11 12 14 15 17 18 23 24 28 29 31 32, above pulses at 6 13 19 30
+* latch does; below at edges 2 3 5 8 9 11 12 14 15 17 18 23 24 28 29 31 32, above at the others
 vbelow below_source 0 pwl(0 0
 + 32.05n 0 32.25n {vdd} 43.05n {vdd} 43.25n 0
 + 44.55n 0 44.75n {vdd} 55.55n {vdd} 55.75n 0
@@ -46,24 +46,11 @@ vbelow below_source 0 pwl(0 0
 + 407.05n 0 407.25n {vdd} 418.05n {vdd} 418.25n 0)
 xrbelow below_source below 0 rppd w=0.5u l=2u m=1 b=0
 
-* the controller samples BELOW at the falling edge of CKP through its clock tree. The routed netlist
-* here still clocks its PHASE flop by its BELOW pin, so that pin takes a stand-in for the sampling:
-* CKP through the routed tree's two sg13g2_buf_2, and an sg13g2_nor2b_1 that rises as the buffered
-* CKP falls while BELOW is high. PHASE then moves at the falling edge of CKP plus the tree, the gate
-* (about the inverter that a falling-edge flop needs) and the flop's clock to Q, as it will with
-* the rerouted controller
-xtree0 tree0 ckp vdd_logic 0 sg13g2_buf_2
-xtree1 tree1 tree0 vdd_logic 0 sg13g2_buf_2
-xsample below_clock tree1 below vdd_logic 0 sg13g2_nor2b_1
-vabove above_source 0 pwl(0 0
-+ 82.05n 0 82.25n {vdd} 83.35n {vdd} 83.55n 0
-+ 169.55n 0 169.75n {vdd} 170.85n {vdd} 171.05n 0
-+ 244.55n 0 244.75n {vdd} 245.85n {vdd} 246.05n 0
-+ 382.05n 0 382.25n {vdd} 383.35n {vdd} 383.55n 0)
-xrabove above_source above 0 rppd w=0.5u l=2u m=1 b=0
+* ABOVE is the latch's complement of BELOW, as the comparator drives it
+xabove above below vdd_logic 0 sg13g2_inv_1
 
 * blocks
-xctrl vdd_logic 0 en range ckp below_clock above phase segb enb eni ready ctrl
+xctrl vdd_logic 0 en range ckp below above phase segb enb eni ready ctrl
 xdriver vdd_driver 0 clk eni phase segb ckp
 + ph1_sega ph2_sega ph1n_sega ph2n_sega pla_sega plb_sega
 + ph1_segb ph2_segb ph1n_segb ph2n_segb pla_segb plb_segb clock_driver
@@ -122,9 +109,10 @@ let insertion_max = 0
 compose toggles values 32.15n 44.65n 69.65n 107.15n 119.65n 144.65n 157.15n 182.15n 194.65n
 + 219.65n 232.15n 294.65n 307.15n 357.15n 369.65n 394.65n 407.15n
 compose selects values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0
-* segment B rejoins at 144.65n and leaves at 107.15n, 219.65n and 394.65n
-compose toggles_segb values 32.15n 44.65n 69.65n 157.15n 182.15n 194.65n 357.15n 369.65n
-compose selects_segb values 1 0 1 1 0 1 1 0
+* segment B parks after the first above (edge 4), so it leaves at 69.65n, rejoins at 144.65n and
+* leaves again at 219.65n and 394.65n
+compose toggles_segb values 32.15n 44.65n 157.15n 182.15n 194.65n 357.15n 369.65n
+compose selects_segb values 1 0 1 0 1 1 0
 
 * phase edges of both segments
 foreach pass 1 2
@@ -209,22 +197,16 @@ foreach pass 1 2
   end
 end
 
-* segment B rejoining moves its plates at the rising phase
-let pa = -1
-let pb = -1
+* segment B parked in the phase 2 position, so it rejoins at 144.65n by raising its phase 2 line
+* with its plates still, and its plates first move at the toggle of 157.15n
+let rejoin = -1
 let edge = -1
-meas tran pa when v(pla_segb)=$&half cross=1 td=144.65n
-meas tran pb when v(plb_segb)=$&half cross=1 td=144.65n
+meas tran rejoin when v(ph2_segb)=$&half rise=1 td=144.65n
 meas tran edge when v(clk)=$&half cross=1 td=142.05n
-if pa lt 0 or pb lt 0 or edge lt 0
+if rejoin lt 0 or edge lt 0
   let failures = failures + 1
 end
-if pa - edge gt edge_max
-  let edge_max = pa - edge
-end
-if pb - edge gt edge_max
-  let edge_max = pb - edge
-end
+let rejoin_ns = (rejoin - edge)*1e9
 
 * strobe at every clock edge while EN is high
 let strobe_min = 1
@@ -240,6 +222,7 @@ while k le 32
     meas tran edge when v(clk)=$&half cross=1 td=$&tk
     meas tran up when v(ckp)=$&half rise=1 td=$&tk
     meas tran down when v(ckp)=$&half fall=1 td=$&up
+    * insertion to the clock tree's leaves; each falling-edge flop adds its own clock inverter
     let leaf0 = -1
     let leaf1 = -1
     meas tran leaf0 when v(xctrl.clknet_1_0__leaf_CKP)=$&half fall=1 td=$&down
@@ -332,6 +315,7 @@ else
   echo "sample_to_plate_ns = $&value"
   let value = phase_plate_max*1e9
   echo "phase_to_plate_ns = $&value"
+  echo "rejoin_ns = $&rejoin_ns"
   let value = strobe_min*1e9
   echo "strobe_ns = $&value"
   let value = strobe_max*1e9
