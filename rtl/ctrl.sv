@@ -19,14 +19,22 @@ module ctrl (
     logic above_seen;
     logic range_held;
     logic [2:0] below_run;
+    logic [1:0] strobe_ends;
 
     assign ENI = EN;
     assign ENB = ~EN;
 
-    // phase toggles at each decision below
+    // A restart can leave a boosted gate stranded above its stage input, and phase 2 takes about
+    // 14 ns at 125 C to pull it back. PHASE holds through the first two strobes after EN rises, so
+    // phase 2 lasts at least two half periods before the first toggle.
+    always_ff @(negedge CKP or negedge EN)
+        if (!EN) strobe_ends <= 2'd0;
+        else if (!strobe_ends[1]) strobe_ends <= strobe_ends + 2'd1;
+
+    // phase toggles at each decision below after the hold-off
     always_ff @(negedge CKP or negedge EN)
         if (!EN) PHASE <= 1'b0;
-        else if (BELOW) PHASE <= ~PHASE;
+        else if (BELOW && strobe_ends[1]) PHASE <= ~PHASE;
 
     // decision of the strobe
     always_ff @(negedge CKP or negedge EN)

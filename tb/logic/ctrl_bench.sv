@@ -38,6 +38,12 @@ module ctrl_bench;
     bit below_seen = 0;
     int belows_in_row = 0;
 
+    // strobe ends since the enable rose; after a power-up with the enable high the controller's
+    // count is unknown and this is only its least value
+    int strobe_ends = 0;
+    bit strobe_ends_exact = 0;
+    bit phase_retake = 0;
+
     bit [31:0] state = 32'h2545f491;
 
     function automatic int unsigned random_below(int unsigned limit);
@@ -115,7 +121,12 @@ module ctrl_bench;
 
     function automatic void sample_decision(bit below);
         if (below) begin
-            if (phase_known) phase_model = ~phase_model;
+            if (strobe_ends >= 2) begin
+                if (phase_known) phase_model = ~phase_model;
+            end else if (!strobe_ends_exact) begin
+                phase_known = 0;
+                phase_retake = 1;
+            end
             held_model = 0;
             below_seen = 1;
             belows_in_row++;
@@ -132,6 +143,17 @@ module ctrl_bench;
             end
         end
         held_known = 1;
+        if (strobe_ends < 2) strobe_ends++;
+    endfunction
+
+    // a below in the hold-off after a power-up may or may not toggle, so the model takes the phase
+    // as it finds it after that strobe
+    function automatic void retake_phase();
+        if (phase_retake) begin
+            phase_model = PHASE;
+            phase_known = !$isunknown(PHASE);
+            phase_retake = 0;
+        end
     endfunction
 
     // the start of a strobe takes the range and the decision of the strobe before
@@ -159,6 +181,9 @@ module ctrl_bench;
         held_known = 1;
         below_seen = 0;
         belows_in_row = 0;
+        strobe_ends = 0;
+        strobe_ends_exact = 1;
+        phase_retake = 0;
     endfunction
 
     task automatic set_enable(logic value);
@@ -236,7 +261,8 @@ module ctrl_bench;
         advance(STROBE);
         CKP = 0;
         if (EN) sample_decision(reads_below(decision));
-        #0.05 check();
+        #0.05 retake_phase();
+        check();
         now = now + 0.05;
         if (decision == LATE_BELOW) decide(1, delay);
 
@@ -254,6 +280,16 @@ module ctrl_bench;
         #1 set_enable(0);
         #5 set_enable(1);
         #6.5;
+    endtask
+
+    // decisions below from the rise of the enable
+    task automatic hold_off();
+        period(BELOW_DECISION);
+        expect_phase(0, "the first strobe after the enable rises leaves the phase");
+        period(BELOW_DECISION);
+        expect_phase(0, "the second strobe after the enable rises leaves the phase");
+        period(BELOW_DECISION);
+        expect_phase(1, "the third strobe after the enable rises toggles the phase");
     endtask
 
     initial begin
@@ -276,15 +312,20 @@ module ctrl_bench;
         set_enable(1);
 
         case_name = "phase";
-        periods(BELOW_DECISION, 3);
+        hold_off();
         periods(UNDECIDED, 2);
         periods(ABOVE_DECISION, 2);
         period(BELOW_DECISION, 0.3);
         period(BELOW_DECISION, 2.0);
 
+        case_name = "hold-off";
+        restart();
+        hold_off();
+
         case_name = "late decision";
         restart();
         set_range(0);
+        periods(BELOW_DECISION, 2);
         period(BELOW_DECISION);
         expect_phase(1, "a decision below toggles the phase at the end of the strobe");
         period(LATE_BELOW, 2.6);
@@ -298,6 +339,7 @@ module ctrl_bench;
 
         case_name = "turning decision";
         restart();
+        periods(ABOVE_DECISION, 2);
         period(TURNS_ABOVE, 0.5);
         expect_phase(0, "a below that turns above before the strobe ends reads as above");
         expect_ready(0, "a below that turns above is not a below for ready");
