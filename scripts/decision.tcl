@@ -1,15 +1,4 @@
 # usage: tclsh scripts/decision.tcl ?-read? ?corner ...?   (-read measures the last runs again)
-# the decision bench (tb/decision.sp) on the extracted comparator, outside CI: the comparator, its
-# latch and the sampling flop, with TAP swept below the trip of the whole chain in steps of a third
-# of a decade. Near the trip, BELOW's edge stops moving at half-swing precision while the flop's
-# clock to Q keeps growing, so the resolution time constant tau comes from the clock to Q against
-# the log of the distance to the trip, t_cq = b - tau ln(d). BELOW's edge moves linearly in d
-# there, by k ns per volt, which turns the distance d0 = exp((b - t_cq0)/tau) at which the fit
-# meets the nominal clock to Q into the window in time T0 = k d0 of the usual form
-# MTBF = exp(t/tau)/(f_strobe f_data T0). It prints tau, T0, the latest PHASE and plate edges
-# after the CLK edge, and the mean time between plate edges late by more than 1 ns at the active
-# range's strobe rate; beside it, the same mean time from the window in TAP, for TAP at a strobe
-# spread evenly over one pulse's step.
 source [file join [file dirname [info script]] kit.tcl]
 
 proc fail {message} {
@@ -159,6 +148,9 @@ foreach name $names {
         puts "$name: [llength $logs] points in the resolving tail and [llength $slopes] on BELOW's slope, no fit"
         continue
     }
+    # near the trip BELOW's edge stops moving while the clock to Q grows as b - tau ln(d), and BELOW's
+    # slope k in ns per volt turns the distance d0 where the fit meets the nominal clock to Q into
+    # the window T0 = k d0 of MTBF = exp(t/tau)/(f_strobe f_data T0)
     lassign [line $logs $tcqs] slope b
     set tau [expr {-$slope}]
     set sum 0.0
