@@ -32,7 +32,34 @@ The first cut took 4.61 ns from a CLK edge to the plate at slow_cold, against th
 
 ## Strobe width
 
-The strobe was 2.16 ns at typical with its delay chain at 1.1 um. The chain is now 1.2 um, which gives 2.48 ns at typical and 2.74 ns at slow_cold.
+The strobe was 2.16 ns at typical with its delay chain at 1.1 um, and then 2.48 ns at typical and 2.74 ns at slow_cold at 1.2 um. Once the controller sampled the latched decision at the strobe's end (Latched decision), the strobe was sized as the slowest decision that must count: the extracted comparator's 1 mV decision below through its latch, plus the sampling flop's setup (0.20 ns in the kit's slow library), less the insertion of CKP at the flop. The long-channel chain slows more when hot than the comparator does, so the binding corner is slow_cold, and the chain is now 1.05 um. `tb/clock_driver.sp` prints the strobe as `strobe_ns`. These figures come from its runs with `signoff sim` and, at the three crossings marked, from a deck of the strobe path alone, against the extracted comparator's decision.
+
+| Corner or crossing | Strobe | Decision through the latch | Insertion | Needed | Edge to plate |
+|---|---|---|---|---|---|
+| typical | 2.01 ns | 1.29 ns | 0.15 ns | 1.26 ns | 4.10 ns |
+| slow_cold | 2.22 ns | 1.76 ns | 0.24 ns | 1.72 ns | 5.28 ns |
+| fast_cold | 1.38 ns | 0.86 ns | 0.10 ns | 0.82 ns | 3.09 ns |
+| fast_hot | 2.13 ns | 1.20 ns | 0.11 ns | 1.16 ns | 3.72 ns |
+| slow, 125 C, 1.08 V | 3.27 ns | 2.10 ns | 0.24 ns | 2.06 ns | 6.42 ns |
+| fast, 125 C, 1.08 V (strobe path alone) | 2.64 ns | | | 1.49 ns | |
+| slow MOS, -40 C, 1.08 V, fast passives (strobe path alone) | 2.22 ns | | | 1.76 ns | |
+| fast MOS, -40 C, 1.32 V, slow passives (strobe path alone) | 1.38 ns | | | 0.85 ns | |
+
+Every strobe exceeds what it must hold by at least 0.5 ns. The edge to plate at slow_cold (5.28 ns, budget 6 ns) is read by the block bench from the CLK edge, with the decision arriving 2.0 ns after it. At the slow hot crossing the long strobe puts it at 6.42 ns, which costs no capacity, since a phase holds until its next toggle. The insertion here is the tree's two buffers; each falling-edge flop adds its own clock inverter, and the controller's static timing gives 0.30 to 0.32 ns from the CKP pin to the PHASE flop's clock.
+
+## Decision bench
+
+`make decision` runs `tb/decision.sp` (driven by `scripts/decision.tcl`) outside CI on the extracted comparator, its latch and the routed sampling flop (the PHASE flop, an sg13g2_dfrbp_1 clocked through the tree's two buffers and an inverter, whose Q reaches the PHASE pin through the output buffer), with the strobe of the corner's width. It bisects the trip of the whole chain and then sweeps TAP below the trip in steps of a third of a decade. Near the trip the StrongARM is still undecided as CKP falls, and it resolves in the reset, so BELOW arrives at a fixed time about 0.2 ns before the flop samples, inside the flop's setup window. The flop then resolves slowly, and at slow_cold half the supply is close to its threshold. The resolution time constant tau is fitted from the clock to Q against the log of the distance to the trip. The mean time between late plate edges uses MTBF = exp(t/tau)/(f_strobe f_data T0) at a strobe rate of 40 MHz and a rate of threshold crossings of 20 MHz, every other strobe, since the bang-bang loop turns at most that often.
+
+| Figure | slow_cold | slow, 125 C, 1.08 V |
+|---|---|---|
+| tau | 0.251 ns (13 points) | 0.111 ns (3 points) |
+| T0 | 0.0122 ns | 0.0202 ns |
+| latest PHASE after the CLK edge | 6.36 ns | 5.42 ns |
+| latest plate edge after the CLK edge | 8.10 ns | 7.20 ns |
+| mean time between plate edges late by more than 1 ns | 5.5 ms | 0.51 s |
+
+The sweep resolves TAP to 1e-10 V below the trip at slow_cold and 1e-9 V at the crossing. Closer than that ngspice returns one repeated result, so the latest edges are the simulator's limit and not a worst case. A second estimate, with TAP spread evenly over one pulse's 4 mV step at the strobe, gives 1.7 ms and 7 s. A plate edge that is late only shortens the transfer of that half period, since a phase holds until its next toggle. At tau = 0.251 ns an edge late by 10 ns, which would reach the next strobe, comes once in about exp(9/0.251) times 5.5 ms, about 2e13 s. Delaying the flop's clock by a further 0.4 to 0.5 ns would move BELOW out of the setup window and leave the metastability to the comparator's own latch. That was not built or run.
 
 ## Netlist of the clock driver
 
@@ -57,6 +84,23 @@ Once the outputs waited for the latch to resolve, the kickback read 1.7 to 2.1 m
 ## Comparator layout symmetry
 
 In the first layout, x and y ran on adjacent tracks, coupled by 22.5 fF, and the extraction gave no decision within the strobe for 1 mV. With the input pair in common centroid (ABBA), p lay on the outer fingers and its wiring came to as much as 3.2 fF above q's. The extracted trip point then sat 3.2 to 6.8 mV off as the routing changed, at about 3 mV per fF on p and q and about 3 mV per fF on x and y. The pairs are now interdigitated with the right half mirrored, so the mirror about the centre maps p onto q and x onto y. Each pair's columns, track lengths and shields are mirrored, and the taps and supply columns sit on both sides. The extraction carries 22.6 and 22.5 fF on x and y and 26.2 and 26.1 fF on p and q, and the comparator bench gives 0.24 to 0.39 mV of offset without mismatch. The estimated wire loads of 3 fF on x and y and 2 fF on p and q were far short of this. The extracted comparator decides in 1.82 ns for 1 mV at slow_cold, against 1.08 ns on the schematic, and draws 37.6 uA at 40 MHz at typical, against 24.6 uA (13.1 uA before the resizing).
+
+## Latched decision
+
+BELOW and ABOVE were buffered from the StrongARM's regenerating nodes and fell back as each strobe ended, and the controller clocked its PHASE flop on BELOW and above_seen on ABOVE. Near the threshold they shrank to runt clocks of 0.55 V and 51 ps, and decisions still came up to 0.7 ns after the strobe ended. The outputs now come from a latch of two cross-coupled 0.5/0.13 um inverters behind the first output stage, with HELD high for below. A 1 um NMOS on belowfirst sets it to below, its mirror on abovefirst keeps the two first-stage nodes equally loaded, and a stack of two 1 um NMOS clears it to above while CKP and CKP delayed through three inverters are both high, a pulse after each rising edge of CKP. CKP falling makes no pulse, so the latch holds through the reset phase until the next strobe starts. ABOVE is HELD inverted and BELOW is its complement inverted, each driving a flop's D input. No device loads x or y. The clear pulse is 0.15 to 0.27 ns on the schematic and 0.58 to 1.42 ns on the extraction, whose delay nodes carry 13 to 16 fF of wire, and the latch flips inside it at every corner.
+
+`tb/comparator_decision.sp` loads each output with an sg13g2_dfrbp_1 D input and 20 fF, clocks the flops through two sg13g2_buf_2 as the routed tree does, and reads the decision from the strobe edge to BELOW at half swing for 1 mV below. For 1 mV above it fails if BELOW rises or ABOVE falls by more than a tenth of the supply. `signoff run signoff/comparator.toml` passed DRC, LVS and its row, and caught the planted layout fault. The figures below come from `signoff sim` of the comparator's benches on the new latch.
+
+| Figure | Schematic | Extraction |
+|---|---|---|
+| decision for 1 mV, slow_cold | 1.149 ns | 1.759 ns |
+| decision for 1 mV, typical, fast_cold, fast_hot | | 1.289, 0.857, 1.196 ns |
+| decision for 1 mV, slow, 125 C, 1.08 V | | 2.099 ns |
+| BELOW's peak for 1 mV above, slow_cold | 0.72 mV | 5.9 mV |
+| offset without mismatch, typical | 0.056 mV | 0.257 mV |
+| kickback, typical | 0.108 mV | 0.106 mV |
+
+The extraction carries 21.94 and 21.89 fF on x and y and 26.01 and 25.99 fF on p and q. `tb/comparator.sp` and `tb/fit_comparator.sp` now read each decision as the latched BELOW sampled at the falling edge of CKP, and a trip as the first strobe that reads above after one that read below. The mismatch set was not run again on the new latch, whose changed devices sit behind the first stage.
 
 ## Analog configurations of the drawn cells
 
@@ -100,6 +144,27 @@ A mean, ripple or current read in a window holds only where the output has settl
 
 The active deck held EN low for 350 ns, so it restarted from about 2.55 V and never reached the state of F11. While EN is low the bench now sinks 2 mA, which brings VOUT from 3.0 V to below 0.7 V within the same 350 ns, and the deck fails when VOUT is still above 0.7 V at the restart. The discharge NMOS and 100 uA alone would take about 2.5 us of simulated time. In `make sim RANGE=act CORNER=tt TEMP=25` the restart began with VOUT at 0.2 mV and the stage-3 input at 0.72 V, and the largest hv gate-to-source voltage through the run rose from 1.48 V to 2.60 V, within the 3.3 V rating.
 
+## Device voltage at the restart
+
+`tb/stress.inc` prints, for each peak of hv VGS, VGD and VDS, the unit, the device, the terminal pair and the time, as text lines beside the figures, and `hv_peak_v`, the largest of the three, and `lv_peak_v`, the largest voltage of the lv driver lines against either rail. It covers every terminal pair of the eight devices of each unit (the restore devices' drain-to-source pairs were missing) and of the discharge NMOS. The project rows `hv_stress` and `hv_stress_switch` hold `hv_peak_v` of the active and standby decks at 3.2 V at every corner, and `lv_stress` holds `lv_peak_v` of the active deck at 1.5 V.
+
+A run of the whole active deck at fast_hot on the circuit before the latched decision (plain ngspice on the deck that `signoff sim` prepared, 61 minutes) gave these peaks.
+
+| Kind | Peak | Time | Device and pair |
+|---|---|---|---|
+| VGD | 3.238 V | 3602.73 ns | s3b2 (s3b1 and s3b3 alike), mna, gate gna to drain a |
+| VGS | 2.277 V | 3603.53 ns | s3b2, mna and mrnb, gate gna to source in |
+| VDS | 3.037 V | 2919.8 ns | discharge NMOS in regulation |
+| lv | 1.402 V | 3614.7 ns | pla_segb against VDD |
+
+The peak comes 2.73 ns after the restart, in stage 3 of segment B. When EN fell, segment B was in phase 2 and both NMOS gates sat at their stage input, about 2.43 V. While EN is low the stage input falls to 0.57 V, and the cross-coupled restore pair acts as a latch. GNB follows the input down and turns MRNA off, so GNA is left 1.13 V above its input. Segment A's unit of that stage strands GNB by 0.82 V instead, and stage 2 strands both gates by 0.4 to 0.5 V, so which gate strands is not predictable. At the restart PHASE starts in phase 2, and the first strobe, which coincided with EN rising, decided below about 1.3 ns later and toggled PHASE, so MRNA pulled GNA down only from 1.70 to 1.60 V. Phase 1 then boosted GNA to 2.79 V while plate A pulled node A to -0.45 V. A shorter deck with EN falling at 1.25 us and rising at 1.6 us gave the same event at 3.166 V.
+
+The first fix tried held both NMOS phase lines of each segment high while EN is low, so that both restore NMOS would conduct. It gave 3.678 V at fast_hot (s3b3, mnb gate gnb to drain b), since the pair then strands a gate at its full boosted level, the state that the plan forbids for a parked segment. It was reverted. The fix taken is the hold-off of the next section, which gives the restore device two half periods of phase 2 before the first boost.
+
+## Restart hold-off
+
+PHASE does not toggle at the first two strobes after EN rises. A two-bit count of strobe ends, cleared by EN low and clocked with PHASE, allows the first toggle at the third strobe, so phase 2 lasts at least 25 ns at 40 MHz, about twice the 14 ns time constant with which the restore device pulls a stranded gate to its stage input at 125 C. Decisions in the hold-off still count for READY and above_seen. A strobe clipped by EN rising may not clock the count, which lengthens the hold-off by one strobe. The start-up is about 50 ns later at 40 MHz.
+
 ## Droop from regulated standby
 
 At slow_cold the standby start decides above for the first time after about 9 us, and the range switched at 11 us. The switch now comes at 14 us. The droop run (`measure_run.tcl droop`) fails unless segment B is parked and a decision above has been seen at the switch, the standby window from 10 to 14 us passes the settling check, and VOUT is back within 2% of the standby mean over the last ten active periods. `signoff sim` of the droop bench at slow_cold gave 17.1 mV of droop against a standby mean of 3.005 V, with a window drift of -1.6 mV, in 13.5 minutes.
@@ -137,13 +202,15 @@ The divider misses its 0.25% at the two crossings where cap wcs meets slow rhigh
 
 ## Controller in SystemVerilog
 
-The controller is `rtl/ctrl.sv`, eight flip-flops in all. PHASE toggles on BELOW and above_seen sets on ABOVE, both reset by EN. range_held samples RANGE at each strobe, and SEGB is low (segment B parked) only once above_seen is set and range_held is low. READY takes five flops on the strobe. phase_last holds PHASE from the strobe before, so that a strobe whose PHASE differs was a decision below and any other strobe, an undecided one included, counts as above. below_run counts decisions below in a row up to eight. READY falls at the eighth and rises at a decision above while below_run is not zero. EN low clears every flop, and eight decisions below in a row also clear a READY that a random power-up left high.
+The controller is `rtl/ctrl.sv`, ten flip-flops in all, every one clocked by the strobe CKP. The comparator's latched decision is sampled at the falling edge of CKP. A sample below toggles PHASE, except at the first two strobes after EN rises (Restart hold-off). A sample above sets a flop whose value sets above_seen at the next rising edge of CKP, and range_held samples RANGE at that rising edge too. SEGB is low (segment B parked) only once above_seen is set and range_held is low, so it moves only as a strobe starts, a strobe width ahead of any phase edge, while the clock driver's copy of SEGB is closed. READY and below_run take the sample at the falling edge. below_run counts decisions below in a row up to eight, READY falls at the eighth and rises at a decision above while below_run is not zero. An undecided strobe leaves the latch at above and counts as above. EN low clears every flop, and eight decisions below in a row also clear a READY that a random power-up left high. ABOVE stays a port but is not read, since the latch keeps it the complement of BELOW.
 
-`make logic` runs `tb/logic/ctrl_bench.sv` (directed cases of each rule and a fixed-seed random sequence checked against a reference in the bench, eight seeds of random initial state), `tb/logic/loop_bench.sv` (the controller in the model, with power-up with EN high, VREF late, VREF absent and CLK stopping, four seeds) and `tb/logic/reset_test.sv` under Icarus. They print `failures = 0` and `unknown_outputs = 0`. The planted fault `tests/faults/ctrl_ready_count.patch` lets READY fall after seven decisions below, and the controller bench gives 256 failures on it.
+`make logic` runs `tb/logic/ctrl_bench.sv` (directed cases of each rule, a decision that resolves 0.1 or 0.7 ns after the strobe ends and must read as above, decisions that change while CKP is high, where only the value at the falling edge counts, the hold-off after EN rises and after a restart, checks that SEGB moves only at a strobe's start and PHASE and READY only at its end, and a fixed-seed random sequence checked against a reference in the bench, eight seeds of random initial state), `tb/logic/loop_bench.sv` (the controller in the model, with power-up with EN high, VREF late, VREF absent and CLK stopping, four seeds) and `tb/logic/reset_test.sv` under Icarus. They print `failures = 0` and `unknown_outputs = 0`. The planted fault `tests/faults/ctrl_ready_count.patch` lets READY fall after seven decisions below, and the controller bench gives 272 failures on it (34 a seed).
 
 ## Controller flow
 
-`make flow` runs the OpenROAD flow scripts on `flow/ctrl/config.mk` at the slow and fast corners with the 5% derate of the constraints, then the kit's KLayout DRC deck on the routed GDS. It gave 0.123 ns of setup slack, 0.070 ns of hold slack and no routing, antenna, placement or DRC violation, with 34 cells (8 sg13g2_dfrbp_1), in about a minute and a half. The flow's own `make lvs` fails as installed and is not used. The DRC deck runs without its density rules, which the chip's fill decides for a block this small.
+`make flow` runs the OpenROAD flow scripts on `flow/ctrl/config.mk` at the slow and fast corners with the 5% derate of the constraints, then the kit's KLayout DRC deck on the routed GDS. The constraints take BELOW and ABOVE as data settled 2.3 ns after the strobe's start, the strobe at 2.8 ns (less than its 3.27 ns at the slow, 125 C, 1.08 V crossing, which the slow library describes), and PHASE within 1.2 ns of the strobe's end. The routed controller has 49 cells (10 sg13g2_dfrbp_1 and the clock inverters that the falling-edge flops need, since the kit has no falling-edge flop) and gives 0.034 ns of setup slack (BELOW to the READY flop, slow corner), 0.137 ns of hold slack and no routing, antenna, placement or DRC violation. The flow's own `make lvs` fails as installed and is not used. The DRC deck runs without its density rules, which the chip's fill decides for a block this small.
+
+Two failures of the flow were met. The flow's reference-clock step at global routing defines a lone clock again without its waveform, which moved the strobe's end to half the period, so the first run timed the decision against the wrong edge and gave 0.245 ns of slack where the true strobe misses it. `flow/ctrl/clock.tcl` reads the constraints again after that step. The clock tree also inserted a dummy load buffer with an open output, which `scripts/flow_spice.tcl` refused, so `CTS_ARGS` carries `-dont_use_dummy_load`.
 
 The flow puts a buffer on every port. Leaving the ports unbuffered (`DONT_BUFFER_PORTS`) turned ENI into a plain assignment of EN in the routed Verilog, which the SPICE writer could not express as a cell, so the buffers stay. `scripts/flow_spice.tcl` writes the routed Verilog as kit-cell instances into `build/netlist/ctrl.spice`, which `spice/tollgatepump.spice` includes.
 
@@ -163,7 +230,7 @@ On the copy of the standby deck to 605 ns, the options of commit a121fc3, gmin=1
 
 ## Controller supply
 
-The routed controller draws 29.0 uA at typical in its block bench (`tb/ctrl.sp`, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic. Six of its flops and the clock tree of three buffers see every strobe. The earlier hand-placed netlist had one flop on the strobe. The miss stays in the pending list.
+The routed controller draws 45.2 uA at typical in its block bench (`tb/ctrl.sp`, a strobe every 12.5 ns and a decision below at each, before the hold-off was added), against the plan's 10 uA for logic and 29.0 uA for the controller that the comparator's pulses clocked. Two more flops and six clock inverters now see every strobe, and during runs of decisions below the latched BELOW dips at each strobe's start into the controller's input buffer. The miss stays in the pending list.
 
 ## READY in the whole-circuit decks
 
