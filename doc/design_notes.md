@@ -163,7 +163,7 @@ The first fix tried held both NMOS phase lines of each segment high while EN is 
 
 ## Restart hold-off
 
-PHASE does not toggle at the first two strobes after EN rises. A two-bit count of strobe ends, cleared by EN low and clocked with PHASE, allows the first toggle at the third strobe, so phase 2 lasts at least 25 ns at 40 MHz, about twice the 14 ns time constant with which the restore device pulls a stranded gate to its stage input at 125 C. Decisions in the hold-off still count for READY and above_seen. A strobe clipped by EN rising may not clock the count, which lengthens the hold-off by one strobe. The start-up is about 50 ns later at 40 MHz.
+PHASE does not toggle at the first two strobes after EN rises. A two-bit count of strobe ends, cleared by EN low and clocked with PHASE, allows the first toggle at the third strobe, so phase 2 lasts at least 25 ns at 40 MHz, about twice the 14 ns time constant with which the restore device pulls a stranded gate to its stage input at 125 C. Decisions in the hold-off still count for READY and above_seen. A strobe clipped by EN rising may not clock the count, which lengthens the hold-off by one strobe. The start-up is two strobes, 25 ns, later at 40 MHz.
 
 ## Droop from regulated standby
 
