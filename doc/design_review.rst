@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1, and the review of the first whole circuit added cases R1 to R9. The last column names the bench or run that covers the finding, or says that it is not built yet.
+The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1, the review of the first whole circuit added cases R1 to R9, the review of the finished macro added cases C1 to C4 and M1 to M8, and the review of the revised plan added cases P1 to P5. The last column names the bench or run that covers the finding, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - The device-voltage budget allowed 3.6 V on hv devices and VDD on switch gates, both wrong.
      - minor
      - Budget restated as the kit's 3.3 V rating with L of at least 0.6 um (NMOS) and 0.5 um (PMOS).
-     - active, standby and droop decks print the largest VGS, VGD and VDS of the hv devices through start-up, disable and restart, and how far the low-voltage driver outputs pass their rails.
+     - active and standby decks print the largest VGS, VGD and VDS of the hv devices through start-up, disable and restart, and how far the low-voltage driver outputs pass their rails.
    * - F7
      - Pulse charge was quoted at nominal MIM capacitance.
      - minor
@@ -71,7 +71,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - After a start in the standby range, segment B was never charged and conducts backwards at the switch to active.
      - serious
      - Segment B runs with segment A from every rise of EN until the first decision above.
-     - droop deck starts from EN in the standby range.
+     - standby deck starts from EN in the standby range.
    * - S1
      - Magic extracts neither the tub junctions (isolbox) nor the substrate PNP under the PMOS drains, so a drawn pump either fails LVS against a SPICE level that holds them or loses their charge once the extraction is simulated. The output rows could then pass without any extracted pump.
      - serious
@@ -81,7 +81,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - The divider's mid-band ratio was 4.5% below its DC ratio, so VOUT overshot to 3.14 V and still fell about 25 mV/us through the active window, and the start-up to 2% of the final mean was 4.10 us at slow_cold.
      - serious
      - The divider's MIM network divides by five on its own and swamps the rhigh body capacitance. ``measure::settled`` fails a window whose cycle means drift by more than a tenth of the 2% band, and the start-up is read against that settled window.
-     - divider_ac bench (``ratio_error_pct``, project row at every corner); ``drift_mv`` of the active, standby and droop runs, which fail when unsettled; unit tests ``drift-1`` to ``drift-4``, ``settled-1`` (the first circuit's drift, which must fail), ``settled-2`` and ``settling-6``.
+     - divider_ac bench (``ratio_error_pct``, project row at every corner); ``drift_mv`` of the active and standby runs, which fail when unsettled; unit tests ``drift-1`` to ``drift-4``, ``settled-1`` (the first circuit's drift, which must fail), ``settled-2`` and ``settling-6``.
    * - R2
      - Each whole-circuit run took 15 to 40 minutes and CI 48 to 54 minutes before any extracted run.
      - serious
@@ -91,12 +91,12 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - The droop deck did not check that it started from regulated standby, and read its lowest point on the active loop's drift.
      - moderate
      - The switch comes at 14 us. The droop run fails unless segment B is parked and READY is high at the switch, the standby window is settled, and VOUT is back within 2% of the standby mean before the run ends.
-     - droop bench through ``measure_run.tcl droop``; unit tests ``droop-1`` to ``droop-5``.
+     - standby bench through ``measure_run.tcl standby``, which now also holds the droop; unit tests ``standby-1`` to ``standby-7``.
    * - R4
      - ``junction_forward_mv`` took the stage input over the stage output, which is no junction since the tub ring moved to the p-well.
      - minor
      - The figure keeps only the true junctions (a flying node over the n-well at the stage output, the stage input over a flying node).
-     - ``junction_forward_mv`` of the active, standby and droop decks.
+     - ``junction_forward_mv`` of the active and standby decks.
    * - R5
      - The restart began from 2.55 V, so F11's state (VOUT and the stage-3 input near 0.7 V, gates parked) was never reached.
      - serious
@@ -122,3 +122,43 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - minor
      - The standby bench prints the supply at every corner, and the README gives it in its table.
      - standby bench (``idd_ua`` at every corner).
+   * - C1
+     - BELOW and ABOVE were unlatched pulses that clocked the controller's flops; near the threshold they shrank to runt clocks of 0.55 V and 51 ps, and decisions came up to 0.7 ns after the strobe ended.
+     - serious
+     - The decision is latched behind the StrongARM and cleared to above as each strobe starts. Every controller flop is clocked by CKP, and PHASE toggles at the falling edge of CKP on a sample below. The strobe is sized from the slowest 1 mV decision through the latch plus setup less the clock insertion.
+     - ``comparator_decision`` row (latched BELOW for 1 mV below, and BELOW held low for 1 mV above, extracted); logic bench cases for a late decision and one that changes while CKP is high; ``strobe_ns`` of the clock driver bench at every corner; ``make decision`` (tau and the mean time between late plate edges, design notes).
+   * - C2
+     - The largest hv gate-to-drain voltage of the active run was 3.24 V at fast_hot (3.31 V at half the tolerance), and the figure named no device or time.
+     - serious
+     - ``tb/stress.inc`` prints the unit, device, pair and time of each peak. The peak was traced to a restore pair that strands a boosted NMOS gate while EN is low, which the first phase 1 after the restart boosted. PHASE now holds for two strobes after EN rises, so phase 2 pulls the stranded gate down first.
+     - project rows ``hv_stress`` (active deck) and ``hv_stress_switch`` (standby deck), at most 3.2 V at every corner; logic bench cases of the hold-off after EN rises and after a restart.
+   * - C3
+     - The leaf schematics carry no wire loads, so the crossings of the drawn comparator were judged on a faster circuit than its layout.
+     - serious
+     - Not built yet.
+     - listed in ``signoff/pending`` (``wire_loads``).
+   * - C4
+     - A parked segment leaks about a thousand times faster than the plan said, so the range switch after a long standby meets a state that no deck reaches.
+     - moderate
+     - Not built yet.
+     - listed in ``signoff/pending`` (``hot_wake``).
+   * - M1 to M8
+     - The regulation path of ``measure_run.tcl``, a slow tail after start-up, the long records' recovery, the typed parked leakage, an overshooting settling case, cut-short records, ``model::compare`` and the fits' provenance have no test or fit.
+     - serious to moderate
+     - Not built yet. The merged standby tests now check the standby window's mean, supply and efficiency on a written record (``standby-1``).
+     - not built yet.
+   * - P1
+     - The 3.2 V budget for hv devices is under the 3.24 V of the finished macro.
+     - serious
+     - As C2. The trim's code 15 comes with the trim.
+     - as C2.
+   * - P2
+     - Sampling at the end of a 2.74 ns strobe put the edge to plate near 5 ns before any resolution time, and a 2.5 ns strobe left no margin for the 2.2 ns decision at the slow hot crossing.
+     - moderate
+     - The strobe is set from the slowest decision that must count (2.22 ns at slow_cold, 3.27 ns at the slow, 125 C, 1.08 V crossing, at least 0.5 ns over what it must hold at every corner and crossing), and the edge to plate budget is 6 ns at slow_cold.
+     - ``strobe_ns`` and ``edge_to_plate_ns`` of the clock driver bench (5.28 ns at slow_cold); ``edge_to_plate_ns`` of the active deck at every corner; ``make decision`` at slow_cold and at the slow hot crossing.
+   * - P3 to P5
+     - The hot wake could pass without reaching its state, the whole-circuit runs need about 440 core-minutes, and the divider's flatness is read with the comparator in reset.
+     - moderate to minor
+     - Not built yet, except that the standby and droop decks are merged into one deck.
+     - not built yet.
