@@ -16,7 +16,7 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 
 ## Results
 
-The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's decision in at most 1.82 ns for 1 mV (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
+The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's latched decision in 1.76 ns for 1 mV below (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
 <!-- make datasheet: results begin -->
 Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit b0749e5. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
@@ -80,7 +80,7 @@ The first runs the whole macro on its schematic in ngspice in the active range a
 | `make netlist` | netlists the xschem leaf cells into `build/netlist/` and the routed controller into `build/netlist/ctrl.spice` |
 | `make flow` | runs the controller through the OpenROAD flow into `build/flow/` and prints setup_slack_ns, hold_slack_ns and violations |
 | `make logic` | runs the controller's self-checking benches under Verilator and its reset test under Icarus, and prints failures and unknown_outputs |
-| `make sim RANGE=act\|stby CORNER=tt\|ss\|ff TEMP=<C> [VDD=<V>]` | runs the whole macro on its schematic and prints vout_v, ripple_mv, startup_us and the supply current |
+| `make sim RANGE=act\|stby CORNER=tt\|ss\|ff TEMP=<C> [VDD=<V>]` | runs the whole macro on its schematic and prints vout_v, ripple_mv, startup_us and the supply current; the standby deck starts from EN in the standby range, switches to the active range at 14 us and also prints droop_mv |
 | `make pex RANGE=... CORNER=... TEMP=... [VDD=...]` | runs the same bench on the schematic and, beside it, with the extracted pump array and comparator, and prints each figure of both |
 | `make layout` | draws the pump array and the comparator with Magic into `build/layout/` |
 | `make mc [JOBS=<n>]` | runs the 30 fixed-seed mismatch samples of the comparator and the divider at typical and prints the offset sigma, the divider's sigma at VOUT and the regulated VOUT at 3 sigma |
