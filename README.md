@@ -1,6 +1,6 @@
 # tollgatepump
 
-tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.0 V gate rail for 3.3 V NMOS load switches from a 1.08 to 1.32 V supply. A three-stage cross-coupled pump with boosted switch gates is clocked by the chip clock, and a StrongARM comparator decides at every clock edge whether that edge pumps (pulse skipping). The active range delivers 100 uA at 40 MHz, and the standby range keeps the rail alive on microamps at 4 MHz with one of the pump's two segments.
+tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.0 V gate rail for 3.3 V NMOS load switches from a 1.08 to 1.32 V supply. A three-stage cross-coupled pump with boosted switch gates is clocked by the chip clock, and a StrongARM comparator decides at every clock edge whether that edge pumps (pulse skipping). The comparator's decision is latched, and the controller samples it at the end of each strobe, so no decision is used as a clock. The active range delivers 100 uA at 40 MHz, and the standby range keeps the rail alive on microamps at 4 MHz with one of the pump's two segments.
 
 ```
             +--------------+  CKP   +------------+ BELOW  +------+
