@@ -310,6 +310,10 @@ With reltol=1e-4 and gmin=1e-12, the `.ci/run` of commit cfbbbbc on a clean clon
 
 The active and droop runs made the first round. The standby runs followed the droop runs and the model benches, and took the run to 83 minutes, against the 30 minutes that it aims at. The whole-circuit runs alone hold about 540 core-minutes, so eight cores need more than an hour for them however they are ordered. A shorter active deck is the next step. In the sign-off runs of commits ec69dff, 7136d00 and cfbbbbc, the cycle means of a 40-period window from 1.5 us drifted by at most 3.1 mV at every corner and their mean stayed within 0.9 mV of the window from 2.25 us, so the active window may start at 1.5 us and the deck may end 0.75 us earlier. That change has not been run.
 
+## Sign-off run of the latched decision
+
+The `.ci/run` of commit 519d168 on a clean clone took 150 minutes on 8 cores, against the 90 it should take and the 120 after which CI is stopped, and ended SIGNOFF FAIL on one row. `hv_stress` gave 3.257 V at fast_hot (s3a, mna gate gna to drain a, 28.7 ns after the restart), so the two-strobe hold-off moved the peak to the first phase 1 after it in segment A's unit but did not bring it under 3.2 V there. The other corners gave 3.053 V (fast_cold and typical, the discharge NMOS in regulation) and 3.181 V (slow_cold). A shorter active deck at fast_hot (EN falling at 1.25 us and rising at 1.6 us, `signoff sim` on a scratch configuration) had given 3.060 V with the hold-off. Every other binding and project row passed, and the stretch efficiency read 39.99% at typical. `hv_stress_switch` gave at most 3.043 V, `lv_stress` at most 1.431 V, the droop 12.4 to 20.3 mV and the model's start-up error at most 3.7%. The active runs took about 82 to 94 minutes each and the standby runs about 56 to 65 minutes, with the first eight whole-circuit runs side by side and the short deck on a ninth core, far over the rates of the earlier sign-off runs. The next steps are a longer phase 2 at the restart (or a restore pair that cannot strand a gate) and the run cost, which must come down before CI can finish within its time.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
