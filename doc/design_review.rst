@@ -156,7 +156,7 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - Sampling at the end of a 2.74 ns strobe put the edge to plate near 5 ns before any resolution time, and a 2.5 ns strobe left no margin for the 2.2 ns decision at the slow hot crossing.
      - moderate
      - The strobe is set from the slowest decision that must count (2.22 ns at slow_cold, 3.27 ns at the slow, 125 C, 1.08 V crossing, at least 0.5 ns over what it must hold at every corner and crossing), and the edge to plate budget is 6 ns at slow_cold.
-     - ``strobe_ns`` and ``edge_to_plate_ns`` of the clock driver bench (5.28 ns at slow_cold); ``edge_to_plate_ns`` of the active deck at every corner; ``make decision`` at slow_cold and at the slow hot crossing.
+     - ``strobe_ns`` and ``edge_to_plate_ns`` of the clock driver bench (5.26 ns at slow_cold); ``edge_to_plate_ns`` of the active deck at every corner; ``make decision`` at slow_cold and at the slow hot crossing.
    * - P3 to P5
      - The hot wake could pass without reaching its state, the whole-circuit runs need about 440 core-minutes, and the divider's flatness is read with the comparator in reset.
      - moderate to minor

@@ -106,13 +106,15 @@ let phase_plate_max = 0
 let insertion_max = 0
 
 * below decisions, 50% at the source, and the phase they select (1 for phase 1)
-compose toggles values 32.15n 44.65n 69.65n 107.15n 119.65n 144.65n 157.15n 182.15n 194.65n
-+ 219.65n 232.15n 294.65n 307.15n 357.15n 369.65n 394.65n 407.15n
-compose selects values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 0 1 0
-* segment B parks after the first above (edge 4), so it leaves at 69.65n, rejoins at 144.65n and
-* leaves again at 219.65n and 394.65n
-compose toggles_segb values 32.15n 44.65n 157.15n 182.15n 194.65n 357.15n 369.65n
-compose selects_segb values 1 0 1 0 1 1 0
+* the controller holds PHASE through the first two strobes after EN rises, so the belows at 32.15n,
+* 44.65n, 357.15n and 369.65n move nothing
+compose toggles values 69.65n 107.15n 119.65n 144.65n 157.15n 182.15n 194.65n
++ 219.65n 232.15n 294.65n 307.15n 394.65n 407.15n
+compose selects values 1 0 1 0 1 0 1 0 1 0 1 1 0
+* segment B parks in the phase 2 position after the first above (edge 4) before any toggle, rejoins
+* at 144.65n, leaves at 219.65n, and parks again after the restart's first above (edge 30)
+compose toggles_segb values 157.15n 182.15n 194.65n
+compose selects_segb values 1 0 1
 
 * phase edges of both segments
 foreach pass 1 2

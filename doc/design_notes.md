@@ -37,7 +37,7 @@ The strobe was 2.16 ns at typical with its delay chain at 1.1 um, and then 2.48 
 | Corner or crossing | Strobe | Decision through the latch | Insertion | Needed | Edge to plate |
 |---|---|---|---|---|---|
 | typical | 2.01 ns | 1.29 ns | 0.15 ns | 1.26 ns | 4.10 ns |
-| slow_cold | 2.22 ns | 1.76 ns | 0.24 ns | 1.72 ns | 5.28 ns |
+| slow_cold | 2.22 ns | 1.76 ns | 0.24 ns | 1.72 ns | 5.26 ns |
 | fast_cold | 1.38 ns | 0.86 ns | 0.10 ns | 0.82 ns | 3.09 ns |
 | fast_hot | 2.13 ns | 1.20 ns | 0.11 ns | 1.16 ns | 3.72 ns |
 | slow, 125 C, 1.08 V | 3.27 ns | 2.10 ns | 0.24 ns | 2.06 ns | 6.42 ns |
@@ -45,7 +45,7 @@ The strobe was 2.16 ns at typical with its delay chain at 1.1 um, and then 2.48 
 | slow MOS, -40 C, 1.08 V, fast passives (strobe path alone) | 2.22 ns | | | 1.76 ns | |
 | fast MOS, -40 C, 1.32 V, slow passives (strobe path alone) | 1.38 ns | | | 0.85 ns | |
 
-Every strobe exceeds what it must hold by at least 0.5 ns. The edge to plate at slow_cold (5.28 ns, budget 6 ns) is read by the block bench from the CLK edge, with the decision arriving 2.0 ns after it. At the slow hot crossing the long strobe puts it at 6.42 ns, which costs no capacity, since a phase holds until its next toggle. The insertion here is the tree's two buffers; each falling-edge flop adds its own clock inverter, and the controller's static timing gives 0.30 to 0.32 ns from the CKP pin to the PHASE flop's clock.
+Every strobe exceeds what it must hold by at least 0.5 ns. The edge to plate at slow_cold (5.26 ns, budget 6 ns) is read by the block bench from the CLK edge, with the decision arriving 2.0 ns after it. At the slow hot crossing the long strobe puts it at 6.42 ns, which costs no capacity, since a phase holds until its next toggle. The insertion here is the tree's two buffers; each falling-edge flop adds its own clock inverter, and the controller's static timing gives 0.30 to 0.32 ns from the CKP pin to the PHASE flop's clock.
 
 ## Decision bench
 
