@@ -47,6 +47,8 @@ C {iopin.sym} -200 -60 0 0 {name=p12 lab=GNA}
 C {iopin.sym} -200 -20 0 0 {name=p13 lab=GNB}
 C {iopin.sym} -200 20 0 0 {name=p14 lab=GPA}
 C {iopin.sym} -200 60 0 0 {name=p15 lab=GPB}
+C {ipin.sym} -200 140 0 0 {name=p16 lab=CLAMP}
+C {iopin.sym} -200 180 0 0 {name=p17 lab=CM}
 T {boosted gates as pins, so that the benches probe them by the array's own net names} -180 90 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -400 0 0 {name=MNA
 l=0.6u
@@ -198,3 +200,46 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1200 -30 0 0 {name=l43 sig_type=std_logic lab=GPB}
 C {lab_pin.sym} 1200 30 0 0 {name=l44 sig_type=std_logic lab=PH1N}
+T {gate clamps, outside the tub (body on VSS)} 120 -820 0 0 0.3 0.3 {}
+T {pulls GNA to VSS while CLAMP is high, so that a gate
+cannot be left above IN as IN falls with EN low; gate on IN
+keeps VDS near 2.2 V in regulation; 70 uA at most} 240 -770 0 0 0.16 0.16 {}
+T {same as the clamp of A} 540 -770 0 0 0.16 0.16 {}
+T {switches both clamps; high only while EN is low
+and every NMOS phase line is low} 840 -770 0 0 0.16 0.16 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -700 0 0 {name=MCA
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 220 -730 2 0 {name=l45 sig_type=std_logic lab=GNA}
+C {lab_pin.sym} 180 -700 0 0 {name=l46 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 220 -670 2 0 {name=l47 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 220 -700 2 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -700 0 0 {name=MCB
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -730 2 0 {name=l49 sig_type=std_logic lab=GNB}
+C {lab_pin.sym} 480 -700 0 0 {name=l50 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 520 -670 2 0 {name=l51 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 520 -700 2 0 {name=l52 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -700 0 0 {name=MCM
+l=0.6u
+w=0.6u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 820 -730 2 0 {name=l53 sig_type=std_logic lab=CM}
+C {lab_pin.sym} 780 -700 0 0 {name=l54 sig_type=std_logic lab=CLAMP}
+C {lab_pin.sym} 820 -670 2 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 -700 2 0 {name=l56 sig_type=std_logic lab=VSS}

@@ -10,13 +10,13 @@
 * returns from VOUT reads positive
 
 .subckt pump VDD VOUT VSS PH1_SEGA PH2_SEGA PH1N_SEGA PH2N_SEGA PLA_SEGA PLB_SEGA
-+ PH1_SEGB PH2_SEGB PH1N_SEGB PH2N_SEGB PLA_SEGB PLB_SEGB
++ PH1_SEGB PH2_SEGB PH1N_SEGB PH2N_SEGB PLA_SEGB PLB_SEGB CLAMP
 
 xarray VDD N1 N2 VOUT_ARRAY VSS PH1_SEGA PH2_SEGA PH1N_SEGA PH2N_SEGA PLA_SEGA PLB_SEGA
 + PH1_SEGB PH2_SEGB PH1N_SEGB PH2N_SEGB PLA_SEGB PLB_SEGB
 + S1A_A S1A_B S1B1_A S1B1_B S1B2_A S1B2_B S1B3_A S1B3_B
 + S2A_A S2A_B S2B1_A S2B1_B S2B2_A S2B2_B S2B3_A S2B3_B
-+ S3A_A S3A_B S3B1_A S3B1_B S3B2_A S3B2_B S3B3_A S3B3_B
++ S3A_A S3A_B S3B1_A S3B1_B S3B2_A S3B2_B S3B3_A S3B3_B CLAMP
 + pump_array
 vreturn VOUT VOUT_ARRAY 0
 

@@ -53,7 +53,7 @@ xabove above below vdd_logic 0 sg13g2_inv_1
 xctrl vdd_logic 0 en range ckp below above phase segb enb eni ready ctrl
 xdriver vdd_driver 0 clk eni phase segb ckp
 + ph1_sega ph2_sega ph1n_sega ph2n_sega pla_sega plb_sega
-+ ph1_segb ph2_segb ph1n_segb ph2n_segb pla_segb plb_segb clock_driver
++ ph1_segb ph2_segb ph1n_segb ph2n_segb pla_segb plb_segb clamp clock_driver
 
 * the extracted comparator's CKP, which takes 39 fF of charge per volt at typical (gates, the
 * delay chain of its latch clear and 19 fF of wire)

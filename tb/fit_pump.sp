@@ -39,9 +39,9 @@ rphase phase_source phase 1k
 rsegment segment_source segb 1k
 venable enable_source 0 pwl(0 0 30n 0 31n {vdd})
 renable enable_source en 1k
-xclock vdd 0 clk en phase segb ckp ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb clock_driver
+xclock vdd 0 clk en phase segb ckp ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb clamp clock_driver
 
-xpump vdd vout 0 ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb pump
+xpump vdd vout 0 ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb clamp pump
 
 .control
 set num_threads=1

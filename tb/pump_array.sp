@@ -35,7 +35,7 @@ xrph2nb ph2n_source ph2nb 0 rsil w=1u l=2u
 xrplab pla_source plab 0 rsil w=4u l=2u
 xrplbb plb_source plbb 0 rsil w=4u l=2u
 
-xpump vdd vout 0 ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb pump
+xpump vdd vout 0 ph1a ph2a ph1na ph2na plaa plba ph1b ph2b ph1nb ph2nb plab plbb 0 pump
 
 .control
 set num_threads=1

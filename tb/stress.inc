@@ -21,9 +21,14 @@ set hv_vds_unit = discharge
 let junction_forward_mv = 0
 let junction_charge = 0
 let window = (time ge window_from) * (time le window_to)
+* stage 1 has its clamps tied off
+let clamp_1 = 0*v(vdd)
+let clamp_2 = v(xdut.clamp)
+let clamp_3 = v(xdut.clamp)
 foreach stage 1 2 3
   let in = stage_in_{$stage}
   let out = stage_out_{$stage}
+  let clamp = clamp_{$stage}
   foreach part a b1 b2 b3
     let a = v(xdut.xpump.s{$stage}{$part}_a)
     let b = v(xdut.xpump.s{$stage}{$part}_b)
@@ -31,17 +36,20 @@ foreach stage 1 2 3
     let gnb = v(xdut.xpump.xarray.s{$stage}{$part}_gnb)
     let gpa = v(xdut.xpump.xarray.s{$stage}{$part}_gpa)
     let gpb = v(xdut.xpump.xarray.s{$stage}{$part}_gpb)
+    let cm = v(xdut.xpump.xarray.s{$stage}{$part}_cm)
     * the pairs of a unit, numbered as in the lists that name them below
     let vgs1 = abs(gna - in)
     let vgs2 = abs(gnb - in)
     let vgs3 = abs(gpa - out)
     let vgs4 = abs(gpb - out)
+    let vgs5 = abs(in - cm)
     let vgd1 = abs(gna - a)
     let vgd2 = abs(gnb - b)
     let vgd3 = abs(gpa - a)
     let vgd4 = abs(gpb - b)
     let vgd5 = abs(gna - gnb)
     let vgd6 = abs(gpa - gpb)
+    let vgd7 = abs(clamp - cm)
     let vds1 = abs(a - in)
     let vds2 = abs(b - in)
     let vds3 = abs(a - out)
@@ -50,7 +58,10 @@ foreach stage 1 2 3
     let vds6 = vgs2
     let vds7 = vgs3
     let vds8 = vgs4
-    foreach pair 1 2 3 4
+    let vds9 = abs(gna - cm)
+    let vds10 = abs(gnb - cm)
+    let vds11 = abs(cm)
+    foreach pair 1 2 3 4 5
       let peak = vecmax(vgs{$pair})
       if peak > hv_vgs_v
         let hv_vgs_v = peak
@@ -59,7 +70,7 @@ foreach stage 1 2 3
         set hv_vgs_unit = s{$stage}{$part}
       end
     end
-    foreach pair 1 2 3 4 5 6
+    foreach pair 1 2 3 4 5 6 7
       let peak = vecmax(vgd{$pair})
       if peak > hv_vgd_v
         let hv_vgd_v = peak
@@ -68,7 +79,7 @@ foreach stage 1 2 3
         set hv_vgd_unit = s{$stage}{$part}
       end
     end
-    foreach pair 1 2 3 4 5 6 7 8
+    foreach pair 1 2 3 4 5 6 7 8 9 10 11
       let peak = vecmax(vds{$pair})
       if peak > hv_vds_v
         let hv_vds_v = peak
@@ -123,9 +134,9 @@ print hv_vgs_v hv_vgd_v hv_vds_v lv_overshoot_mv junction_forward_mv junction_pc
 * where each peak is, as text lines that carry no figure
 let hv_peak_v = max(hv_vgs_v, max(hv_vgd_v, hv_vds_v))
 print hv_peak_v lv_peak_v
-set vgs_pairs = ( "m1 gate enb to source vss" "mna and mrnb gate gna to source in" "mnb and mrna gate gnb to source in" "mpa and mrpb gate gpa to source out" "mpb and mrpa gate gpb to source out" )
-set vgd_pairs = ( "m1 gate enb to drain vout" "mna gate gna to drain a" "mnb gate gnb to drain b" "mpa gate gpa to drain a" "mpb gate gpb to drain b" "mrna gate gnb to drain gna and mrnb gate gna to drain gnb" "mrpa gate gpb to drain gpa and mrpb gate gpa to drain gpb" )
-set vds_pairs = ( "m1 drain vout to source vss" "mna drain a to source in" "mnb drain b to source in" "mpa drain a to source out" "mpb drain b to source out" "mrna drain gna to source in" "mrnb drain gnb to source in" "mrpa drain gpa to source out" "mrpb drain gpb to source out" )
+set vgs_pairs = ( "m1 gate enb to source vss" "mna and mrnb gate gna to source in" "mnb and mrna gate gnb to source in" "mpa and mrpb gate gpa to source out" "mpb and mrpa gate gpb to source out" "mca and mcb gate in to source cm" )
+set vgd_pairs = ( "m1 gate enb to drain vout" "mna gate gna to drain a" "mnb gate gnb to drain b" "mpa gate gpa to drain a" "mpb gate gpb to drain b" "mrna gate gnb to drain gna and mrnb gate gna to drain gnb" "mrpa gate gpb to drain gpa and mrpb gate gpa to drain gpb" "mcm gate clamp to drain cm" )
+set vds_pairs = ( "m1 drain vout to source vss" "mna drain a to source in" "mnb drain b to source in" "mpa drain a to source out" "mpb drain b to source out" "mrna drain gna to source in" "mrnb drain gnb to source in" "mrpa drain gpa to source out" "mrpb drain gpb to source out" "mca drain gna to source cm" "mcb drain gnb to source cm" "mcm drain cm to source vss" )
 let hv_vgs_ns = 1e9*hv_vgs_at
 let hv_vgd_ns = 1e9*hv_vgd_at
 let hv_vds_ns = 1e9*hv_vds_at
