@@ -87,8 +87,21 @@ for {set row 0} {$row < 3} {incr row} {
     }
 }
 
-# substrate, tapped in every unit
+# substrate, tapped in every unit, and the VSS rails joined row to row over the edge taps
+set x_vss 1.875
 pin VSS metal1 1.6 16.5 2.1 17.5
+rect metal2 [expr {$x_vss - 0.3}] 17.0 [expr {$x_vss + 0.3}] [expr {2 * $unit_pitch + $vss_rail}]
+
+# clamp rails: stage 1 held off on VSS, stages 2 and 3 joined by Metal2 at the left edge
+via2 $x_vss $clamp_rail
+set x_clamp 0.9
+set y_clamp_2 [expr {$unit_pitch + $clamp_rail}]
+set y_clamp_3 [expr {2 * $unit_pitch + $clamp_rail}]
+rect metal2 [expr {$x_clamp - 0.3}] $y_clamp_2 [expr {$x_clamp + 0.3}] $y_clamp_3
+foreach y [list $y_clamp_2 $y_clamp_3] {
+    via2 $x_clamp $y
+}
+pin CLAMP metal2 [expr {$x_clamp - 0.3}] [expr {$y_clamp_2 + 1.0}] [expr {$x_clamp + 0.3}] [expr {$y_clamp_2 + 3.0}]
 
 select top cell
 port makeall

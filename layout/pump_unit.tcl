@@ -46,8 +46,8 @@ proc device {kind name x y offset args} {
     set left [on_grid [expr {$x - [lindex $offset 0]}]]
     set bottom [on_grid [expr {$y - [lindex $offset 1]}]]
     box ${left}um ${bottom}um ${left}um ${bottom}um
-    magic::gencell sg13g2::$kind $name {*}$args guard 0 topc 1 botc 0 doports 0 \
-        viasrc 0 viadrn 0 viagate 0
+    magic::gencell sg13g2::$kind $name guard 0 topc 1 botc 0 doports 0 \
+        viasrc 0 viadrn 0 viagate 0 {*}$args
     select cell $name
     flatten -doinplace $name
     select clear
@@ -108,11 +108,18 @@ set island_f {29.5 31.14}
 set y_pmos 10.7
 set y_nmos 22.5
 
+# gate clamps in the substrate above the tub, and their CLAMP and VSS rails
+set y_clamp 30.0
+set clamp_rail 31.9
+set vss_rail 33.1
+
 # generated cells: origin offset from their lower left corner
 set offset_switch_n {1.13 2.775}
 set offset_restore_n {0.64 1.275}
 set offset_switch_p {2.53 3.715}
 set offset_restore_p {1.21 1.715}
+set offset_clamp {0.84 0.67}
+set offset_clamp_common {0.64 0.48}
 
 proc capacitor {s strip width bottom_pin} {
     global plate_bottom plate_top mim_height
@@ -147,6 +154,7 @@ proc half {s node plate ph_n ph_p} {
     global strip_p strip_n strip_f island_p island_n island_f
     global flying_width boost_n_width boost_p_width y_pmos y_nmos island_top
     global offset_switch_n offset_restore_n offset_switch_p offset_restore_p
+    global y_clamp offset_clamp
 
     capacitor $s $strip_f $flying_width $plate
     capacitor $s $strip_n $boost_n_width $ph_n
@@ -234,6 +242,16 @@ proc half {s node plate ph_n ph_p} {
     rect metal4 [expr {$x_stack - $s * 0.3}] [expr {$y_gate_n - 0.3}] [expr {$x_island + $s * 0.3}] [expr {$y_gate_n + 0.3}]
     rect metal4 [expr {$x_island - 0.3}] [expr {$y_gate_n - 0.3}] [expr {$x_island + 0.3}] $island_top
 
+    # gate clamp: drain on a Metal2 riser from the NMOS gate, gate down to IN, source to CM
+    set x_clamp [expr {$x_stack - $s * 0.69}]
+    device sg13_hv_nmos mc$node $x_clamp $y_clamp $offset_clamp w 0.6 l 1 nf 1 topc 0 botc 1
+    rect metal2 [expr {$x_stack - 0.15}] [expr {$y_gate_n - 0.2}] [expr {$x_stack + 0.15}] [expr {$y_clamp + 0.15}]
+    via1 $x_stack $y_clamp
+    rect metal1 [expr {$x_clamp - 0.15}] 28.15 [expr {$x_clamp + 0.15}] [expr {$y_clamp - 0.6}]
+    via1 $x_clamp 28.3
+    via2 $x_clamp 28.3
+    via1 [expr {$x_clamp - $s * 0.69}] $y_clamp
+
     # PMOS gate to its boost island
     set x_island [expr {$s * ([lindex $island_p 0] + [lindex $island_p 1]) / 2.0}]
     via2 $x_island $y_gate_p
@@ -242,7 +260,7 @@ proc half {s node plate ph_n ph_p} {
 }
 
 proc pump_unit_draw {} {
-    global unit_width y_pmos y_nmos
+    global unit_width y_pmos y_nmos y_clamp clamp_rail vss_rail offset_clamp_common
     load pump_unit -silent
     select top cell
     erase *
@@ -282,10 +300,29 @@ proc pump_unit_draw {} {
     # stage rails across the unit
     pin OUT metal3 [expr {-$unit_width / 2.0}] 6.455 [expr {$unit_width / 2.0}] 7.055
     pin IN metal3 [expr {-$unit_width / 2.0}] 28.0 [expr {$unit_width / 2.0}] 28.6
+    pin CLAMP metal3 [expr {-$unit_width / 2.0}] [expr {$clamp_rail - 0.3}] [expr {$unit_width / 2.0}] [expr {$clamp_rail + 0.3}]
+    # a source that reaches VSS only through the substrate fails LVS, so VSS has a rail too
+    pin VSS metal3 [expr {-$unit_width / 2.0}] [expr {$vss_rail - 0.3}] [expr {$unit_width / 2.0}] [expr {$vss_rail + 0.3}]
 
-    # substrate tap
+    # common clamp: drain on CM between the two gate clamps, source on a substrate tap
+    device sg13_hv_nmos mcm 0 $y_clamp $offset_clamp_common w 0.6 l 0.6 nf 1
+    rect metal2 -4.92 [expr {$y_clamp - 0.15}] 4.92 [expr {$y_clamp + 0.15}]
+    via1 -0.49 $y_clamp
+    tag CM metal2 -3.5 [expr {$y_clamp - 0.15}] -2.5 [expr {$y_clamp + 0.15}]
+    rect metal1 0.36 [expr {$y_clamp - 0.15}] 1.65 [expr {$y_clamp + 0.15}]
+    tap hvpsc hvpsd 1.2 [expr {$y_clamp - 0.2}] 1.6 [expr {$y_clamp + 0.2}]
+    rect metal1 1.25 $y_clamp 1.55 [expr {$vss_rail + 0.15}]
+    via1 1.4 $vss_rail
+    via2 1.4 $vss_rail
+    rect metal1 -0.15 [expr {$y_clamp + 0.44}] 0.15 [expr {$clamp_rail + 0.15}]
+    via1 0 $clamp_rail
+    via2 0 $clamp_rail
+
+    # substrate tap, up to the VSS rail
     tap psc psd -62.5 16.0 -61.9 18.0
-    tag VSS metal1 -62.5 16.0 -61.9 18.0
+    rect metal2 -62.5 17.0 -61.9 $vss_rail
+    via1 -62.2 17.0
+    via2 -62.2 $vss_rail
 
     select top cell
     port makeall

@@ -118,6 +118,8 @@ The rhigh symbol's resistance formula is about 9.5% low against the kit's model,
 
 The unit is 128.15 um by 39.04 um, mirrored about its centre line. Its six MIM capacitors stand side by side at the flying capacitor's height of 34.64 um, so the boost capacitors are 8.65 um and 15.385 um wide, which keeps 0.45 pF and 0.8 pF with the perimeter term. The transistors sit under the boost capacitors. Each top plate reaches Metal4 through a Metal5 island in a hole of its own plate. The columns of the array are segments, so a column's bottom plates run as Metal5 strips through the three stages, and segment B's strips meet Metal4 buses below the array. The array covers 65,144 um2. The extraction gives the boosted gates 17 to 19 fF against the 2 to 3 fF estimated, and the flying nodes 24 to 26 fF against 10 fF. At slow_cold the switches bench on the wrapped extraction gave 302.9 mV of margin and 214.3 uA of capacity, against 306.5 mV and 218.0 uA on the schematic without wire loads. The isolbox of each tub is now 11.52 um by 17.6 um, its outer ring edge.
 
+The gate clamps MCA, MCB and MCM sit in the plain substrate between the IN rail and the islands, under the PMOS boost capacitors, with the CLAMP and VSS rails on Metal3 across the unit above them. The array had no VSS wire before, only a substrate tap in each unit. LVS refuses a source that reaches its net only through the substrate, which MCM's source did through its own tap, so each unit's taps now join a VSS rail and the array joins the rows' VSS rails over the edge taps of its first column, where the stage-1 CLAMP rail is tied to VSS as well. `signoff run signoff/pump_array.toml` on this layout passed DRC and LVS, kept the area at 65,144 um2 and gave 212.87 uA of capacity at slow_cold.
+
 ## MIM generator limit
 
 Magic's cap_cmim generator clamps w and l to 30 um, so the layout script paints the MIM capacitors directly.
