@@ -130,8 +130,8 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
    * - C2
      - The largest hv gate-to-drain voltage of the active run was 3.24 V at fast_hot (3.31 V at half the tolerance), and the figure named no device or time.
      - serious
-     - ``tb/stress.inc`` prints the unit, device, pair and time of each peak. The peak was traced to a restore pair that strands a boosted NMOS gate while EN is low, which the first phase 1 after the restart boosted. PHASE now holds for two strobes after EN rises, so phase 2 pulls the stranded gate down first.
-     - project rows ``hv_stress`` (active deck) and ``hv_stress_switch`` (standby deck), at most 3.2 V at every corner; logic bench cases of the hold-off after EN rises and after a restart.
+     - ``tb/stress.inc`` prints the unit, device, pair and time of each peak. The peak was traced to a restore pair that strands an NMOS gate above its stage input while EN is low and that input falls, so that the first boost after the restart overstresses it. A two-strobe hold-off of PHASE after EN rises did not cure it, since the restore device cannot pull down a gate stranded by more than one boost. Each NMOS gate of stages 2 and 3 now has a clamp to VSS that a clock driver output turns on only while EN is low and both NMOS phase lines are low.
+     - project rows ``hv_stress`` (active deck) and ``hv_stress_switch`` (standby deck), at most 3.2 V at every corner, which also read the clamp devices' pairs; logic bench cases of the hold-off after EN rises and after a restart.
    * - C3
      - The leaf schematics carry no wire loads, so the crossings of the drawn comparator were judged on a faster circuit than its layout.
      - serious

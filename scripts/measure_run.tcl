@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] measure.tcl]
 
 # windows of each deck, in seconds
 set runs {
-    active  {file active.dat  period 25e-9  from 2.25e-6 count 40 current_scale 1e3 current idd_ma settles 1 start_period 25e-9 switches 0}
+    active  {file active.dat  period 25e-9  from 1.75e-6 count 30 current_scale 1e3 current idd_ma settles 1 start_period 25e-9 switches 0}
     standby {file standby.dat period 250e-9 from 10e-6 count 16 current_scale 1e6 current idd_ua settles 0 start_period 250e-9 switches 1}
 }
 

@@ -392,7 +392,7 @@ proc model::verilate {folder top bench} {
 
 # start-up figures of a table of time, v(vout), idd, iout, v(vdd) and v(en), by the measurement
 # code of the whole-circuit benches: the settled window is the last count periods
-proc model::startup_figures {path {count 40}} {
+proc model::startup_figures {path {count 30}} {
     set table [measure::read_table $path]
     set time [dict get $table time]
     set vout [dict get $table v(vout)]

@@ -4,9 +4,9 @@ tollgatepump active range, 40 MHz, 100 pF and 100 uA, enable, regulation, disabl
 .param period=25n
 .param iload=100u
 .param t_enable=100n
-.param t_disable=3.25u
-.param t_restart=3.6u
-.param t_stop=4.1u
+.param t_disable=2.5u
+.param t_restart=2.85u
+.param t_stop=3.05u
 .param idrain=2m
 
 .include spice/tollgatepump.spice
@@ -44,7 +44,7 @@ bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 .include tb/probes.inc
 
 .control
-tran 1n 4.1u 0 1n uic
+tran 1n 3.05u 0 1n uic
 let half = vecmax(v(vdd))/2
 let idd = -i(vdd)
 let iout = i(vsense)
@@ -53,16 +53,16 @@ set wr_vecnames
 wrdata active.dat v(vout) idd iout v(vdd) v(en) v(ready)
 
 * the restart must start from a discharged output
-meas tran restart_vout_v find v(vout) at=3.6u
-meas tran restart_stage_in_v find v(xdut.xpump.n2) at=3.6u
+meas tran restart_vout_v find v(vout) at=2.85u
+meas tran restart_stage_in_v find v(xdut.xpump.n2) at=2.85u
 if restart_vout_v >= 0.7
   echo "error: VOUT is still above 0.7 V when EN rises again"
   quit 1
 end
 
 * stress figures over the regulation window
-let window_from = 2.25u
-let window_to = 3.25u
+let window_from = 1.75u
+let window_to = 2.5u
 .include tb/stress.inc
 
 * open-loop capacity at 3.0 V, extrapolated from the start-up slope at 2.4 and 2.85 V
@@ -79,8 +79,8 @@ let capacity_ua = 1e6*(i_high + (i_high - i_low)*(3.0 - 2.85)/(2.85 - 2.4))
 print capacity_ua
 
 * dead time and edge to plate in regulation
-meas tran t_plate when v(xdut.pla_sega)=$&half cross=1 td=2.25u
-meas tran t_phase_fall when v(xdut.ph1_sega)=$&half fall=1 td=2.25u
+meas tran t_plate when v(xdut.pla_sega)=$&half cross=1 td=1.75u
+meas tran t_phase_fall when v(xdut.ph1_sega)=$&half fall=1 td=1.75u
 meas tran t_phase_rise when v(xdut.ph2_sega)=$&half rise=1 td=$&t_phase_fall
 let dead_time_ns = 1e9*(t_phase_rise - t_phase_fall)
 let edge = floor((t_plate - 12.75n)/12.5n)*12.5n + 12.75n

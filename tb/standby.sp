@@ -3,7 +3,7 @@ tollgatepump standby range, 4 MHz, 100 pF and 2 uA from enable, then range, cloc
 .param vdd=1.2
 .param t_enable=250n
 .param t_switch=14u
-.param t_stop=15u
+.param t_stop=14.5u
 
 .include spice/tollgatepump.spice
 .include spice/pump_array.spice
@@ -41,7 +41,7 @@ bload load 0 i=v(level)*(1-exp(-max(v(load),0)/0.05))
 .save v(xdut.segb)
 
 .control
-tran 1n 15u 0 1n uic
+tran 1n 14.5u 0 1n uic
 let idd = -i(vdd)
 let iout = i(vsense)
 set wr_singlescale

@@ -37,7 +37,7 @@ bload load 0 i={iload}*(1-exp(-max(v(load),0)/0.05))
 .save v(vdd) v(vout) v(en) i(vdd) i(vsense)
 
 .control
-tran 1n 2.5u 0 1n uic
+tran 1n 2u 0 1n uic
 rusage traniter tranpoints trantime
 let idd = -i(vdd)
 let iout = i(vsense)

@@ -167,6 +167,22 @@ The first fix tried held both NMOS phase lines of each segment high while EN is 
 
 PHASE does not toggle at the first two strobes after EN rises. A two-bit count of strobe ends, cleared by EN low and clocked with PHASE, allows the first toggle at the third strobe, so phase 2 lasts at least 25 ns at 40 MHz, about twice the 14 ns time constant with which the restore device pulls a stranded gate to its stage input at 125 C. Decisions in the hold-off still count for READY and above_seen. A strobe clipped by EN rising may not clock the count, which lengthens the hold-off by one strobe. The start-up is two strobes, 25 ns, later at 40 MHz.
 
+## Gate clamps
+
+The hold-off did not cure the peak. In the `.ci/run` of commit 519d168 the active run at fast_hot still gave 3.257 V, with the gate of s3a's mna 2.47 V above its stage input at the first phase 1 after the hold-off. A trial deck of one stage-3 unit with ideal phase lines (not committed) showed why. While EN is low the stage input falls from 2.43 V to 0.57 V with both NMOS phase lines low, the restore pair latches, and one gate is left 1.41 V above the input. In phase 2 the restore device of that gate is driven by one boost of about 1.2 V, while the stranded gate drives the other restore device harder, so the pair keeps its wrong state. The unit peaked at 3.23 V when EN fell in phase 2 and at 3.33 V when it fell in phase 1, where the hold-off's phase 2 boosted the stranded gate itself. No order of the phase lines at the restart can cure a gate stranded by more than one boost.
+
+Each NMOS gate of stages 2 and 3 therefore has a clamp to VSS in its unit. MCA and MCB (0.6u/1u) take the gate down to a node CM, with their own gates on the stage input, and MCM (0.6u/0.6u) takes CM to VSS when CLAMP is high. The clock driver raises CLAMP only while EN is low and all four NMOS phase lines are low, so a clamp never opens on a boosted gate. In regulation CM sits a threshold below the stage input and no clamp conducts, and the gate of MCA keeps its drain-to-source voltage near 1.9 V. The clamp holds each gate at or below its stage input while that input falls, and the forward drain junction of the restore device then discharges the stage input into the clamp. Stage 1 has its CLAMP pins tied to VSS, since its input is VDD and a clamp there would draw current from VDD for as long as EN is low. The clamps sit in the substrate outside the tub, so the array keeps its area.
+
+With the clamps the same unit deck peaked at 2.48 V in both cases, the level of a normal first transfer, and each gate started the restart 0.40 V below its input. Copies of the active deck on the schematic with EN falling at 1.25 us and rising at 1.6 us (run with the project's kit header and ngspice, with the macro's options at the time, reltol=1e-4 without trtol) gave these largest hv voltages. The peak of every case is now the discharge NMOS at VOUT's full level, and no pump device comes near it.
+
+| Corner | EN falls at | Largest hv voltage | Largest VGS of a pump device |
+|---|---|---|---|
+| fast_hot | 1.25 us | 3.045 V, discharge NMOS gate to drain | 1.605 V |
+| fast_hot | 1.2625 us | 3.031 V, discharge NMOS drain to source | 1.609 V |
+| slow_cold | 1.25 us | 3.104 V, discharge NMOS gate to drain as EN falls | 1.689 V |
+
+`tb/stress.inc` reads the clamp devices' pairs too, through the CM nets that the array names S2A_CM and so on. The hold-off stays, since it costs only 25 ns of start-up.
+
 ## Droop from regulated standby
 
 At slow_cold the standby start decides above for the first time after about 9 us, and the range switched at 11 us. The switch now comes at 14 us. The droop run (`measure_run.tcl droop`) fails unless segment B is parked and a decision above has been seen at the switch, the standby window from 10 to 14 us passes the settling check, and VOUT is back within 2% of the standby mean over the last ten active periods. `signoff sim` of the droop bench at slow_cold gave 17.1 mV of droop against a standby mean of 3.005 V, with a window drift of -1.6 mV, in 13.5 minutes.
