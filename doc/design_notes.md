@@ -332,6 +332,23 @@ The active and droop runs made the first round. The standby runs followed the dr
 
 The `.ci/run` of commit 519d168 on a clean clone took 150 minutes on 8 cores, against the 90 it should take and the 120 after which CI is stopped, and ended SIGNOFF FAIL on one row. `hv_stress` gave 3.257 V at fast_hot (s3a, mna gate gna to drain a, 28.7 ns after the restart), so the two-strobe hold-off moved the peak to the first phase 1 after it in segment A's unit but did not bring it under 3.2 V there. The other corners gave 3.053 V (fast_cold and typical, the discharge NMOS in regulation) and 3.181 V (slow_cold). A shorter active deck at fast_hot (EN falling at 1.25 us and rising at 1.6 us, `signoff sim` on a scratch configuration) had given 3.060 V with the hold-off. Every other binding and project row passed, and the stretch efficiency read 39.99% at typical. `hv_stress_switch` gave at most 3.043 V, `lv_stress` at most 1.431 V, the droop 12.4 to 20.3 mV and the model's start-up error at most 3.7%. The active runs took about 82 to 94 minutes each and the standby runs about 56 to 65 minutes, with the first eight whole-circuit runs side by side and the short deck on a ninth core, far over the rates of the earlier sign-off runs. The next steps are a longer phase 2 at the restart (or a restore pair that cannot strand a gate) and the run cost, which must come down before CI can finish within its time.
 
+## Run cost of the merged decks
+
+The `.ci/run` of commit 519d168 took 150 minutes on 8 cores, and CI stops at 120. Its whole-circuit runs took 79 to 91 minutes (active), 56 to 64 minutes (standby) and 45 to 55 minutes (model, with its block fits), and the comparator's 30 mismatch samples 4 to 6 minutes each, about 1,000 core-minutes in all. These levers were each tried on the active deck of commit 41b37df with `signoff sim` on a scratch configuration, eight or nine runs sharing the machine.
+
+| Lever | Corner | Result | Wall time |
+|---|---|---|---|
+| none (gear, reltol=1e-4) | fast_cold | ran | 72.1 min |
+| trapezoidal, trtol=20 | fast_cold | stopped at 1.038 us, "timestep too small" in net12 of the PHASE flop | |
+| trapezoidal, trtol=20 | fast_hot | stopped at 0.565 us in the substrate diode of a stage-2 isolbox | |
+| gear, trtol=20 | fast_cold | ran | 52.1 min |
+| gear, trtol=20 | fast_hot | ran | 50.9 min |
+| KLU in place of the default sparse solver | typical, first 0.4 us | ran, 59,197 iterations against 52,848 | 481 s against 470 s |
+
+So the trapezoidal stops remain with the decision latched, and KLU gains nothing. With trtol=20 the run at fast_cold gave 3.0072 V, 55.0 mV of ripple, 0.675 us of start-up, 0.604 mA, 370 uA of capacity and 3.037 V of hv peak, against 3.0061 V, 55.2 mV, 0.675 us, 0.619 mA, 374 uA and 3.053 V at the default trtol beside it. Each moved by less than a tenth of its margin to the specification (VOUT by 1.1 mV of a 143 mV margin, the supply by 15 uA of a 381 uA margin). The efficiency, a stretch row held at typical only, moved from 36.8% to 37.7%. At fast_hot the figures matched those of the run of commit 519d168 within 0.2 mV, 0.02 mV of ripple and 4 uA. The macro's options took trtol=20, but the `.ci/run` of commit 7056c67, with the gate clamps and the shorter decks, stopped three runs with "timestep too small": the active run at fast_cold at 1.263 us (net2 of the PHASE flop), the active run at fast_hot at 0.315 us (net12 of the same flop) and the standby run at fast_hot at 5.13 us (the substrate diode of a stage-2 isolbox). The stops of trtol=20 therefore return with any change of the netlist, as those of the looser tolerances did, and the options are back at the default trtol. That run was stopped after 45 minutes.
+
+The decks were also cut to what their figures need. In the run of commit 519d168 the 0.25 us means of VOUT from 1.5 us on stayed within 2.5 mV of those after 2.25 us at every corner, so the active window is now 30 periods from 1.75 us, EN falls at 2.5 us and rises at 2.85 us, and the deck ends 200 ns after the restart, which holds every restart peak of that run (the latest came 67 ns after EN rose). The active deck is 3.05 us long in place of 4.1 us. The standby deck ends 0.5 us after the range switch in place of 1 us, since the lowest VOUT after the switch came 15 to 166 ns after it at every corner, and the model bench's transistor start-up ends at 2 us in place of 2.5 us, with its window the last 30 periods.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
