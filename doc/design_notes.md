@@ -349,6 +349,10 @@ So the trapezoidal stops remain with the decision latched, and KLU gains nothing
 
 The decks were also cut to what their figures need. In the run of commit 519d168 the 0.25 us means of VOUT from 1.5 us on stayed within 2.5 mV of those after 2.25 us at every corner, so the active window is now 30 periods from 1.75 us, EN falls at 2.5 us and rises at 2.85 us, and the deck ends 200 ns after the restart, which holds every restart peak of that run (the latest came 67 ns after EN rose). The active deck is 3.05 us long in place of 4.1 us. The standby deck ends 0.5 us after the range switch in place of 1 us, since the lowest VOUT after the switch came 15 to 166 ns after it at every corner, and the model bench's transistor start-up ends at 2 us in place of 2.5 us, with its window the last 30 periods.
 
+## Runs of the gate clamps
+
+`make sim RANGE=act CORNER=ss TEMP=-40` on a clean clone of commit bc7d4ca printed 3.003 V, 34.3 mV of ripple, 1.075 us of start-up and 0.595 mA after 75 minutes, run at the lowest priority beside the `.ci/run` of the same commit. Its largest hv voltage was 3.089 V (the discharge NMOS, gate to drain, as EN fell), and no pump device passed 1.69 V between gate and source. `make sim RANGE=act CORNER=ff TEMP=-40` on the same clone stopped after 51 minutes with "timestep too small" at 2.488 us in net12 of the PHASE flop, so the schematic active run at fast_cold still does not run through with the decision latched. The node is the one where the run before the latched decision stopped at 3.81 us.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
