@@ -353,6 +353,8 @@ The decks were also cut to what their figures need. In the run of commit 519d168
 
 `make sim RANGE=act CORNER=ss TEMP=-40` on a clean clone of commit bc7d4ca printed 3.003 V, 34.3 mV of ripple, 1.075 us of start-up and 0.595 mA after 75 minutes, run at the lowest priority beside the `.ci/run` of the same commit. Its largest hv voltage was 3.089 V (the discharge NMOS, gate to drain, as EN fell), and no pump device passed 1.69 V between gate and source. `make sim RANGE=act CORNER=ff TEMP=-40` on the same clone stopped after 51 minutes with "timestep too small" at 2.488 us in net12 of the PHASE flop, so the schematic active run at fast_cold still does not run through with the decision latched. The node is the one where the run before the latched decision stopped at 3.81 us.
 
+In the `.ci/run` of commit bc7d4ca on a clean clone, with those two runs beside it, the standby runs took 65 to 68 minutes and the active run at fast_hot 84 minutes, against 56 to 64 and 79 minutes for the longer decks of commit 519d168. The shorter decks therefore did not make the runs shorter, so each time step of the circuit with the clamps costs more. That has not been profiled yet. The active run at fast_hot gave 3.034 V of hv peak against 3.257 V before the clamps, and the standby runs 3.020 to 3.042 V.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
