@@ -353,7 +353,7 @@ The decks were also cut to what their figures need. In the run of commit 519d168
 
 `make sim RANGE=act CORNER=ss TEMP=-40` on a clean clone of commit bc7d4ca printed 3.003 V, 34.3 mV of ripple, 1.075 us of start-up and 0.595 mA after 75 minutes, run at the lowest priority beside the `.ci/run` of the same commit. Its largest hv voltage was 3.089 V (the discharge NMOS, gate to drain, as EN fell), and no pump device passed 1.69 V between gate and source. `make sim RANGE=act CORNER=ff TEMP=-40` on the same clone stopped after 51 minutes with "timestep too small" at 2.488 us in net12 of the PHASE flop, so the schematic active run at fast_cold still does not run through with the decision latched. The node is the one where the run before the latched decision stopped at 3.81 us.
 
-In the `.ci/run` of commit bc7d4ca on a clean clone, with those two runs beside it, the standby runs took 65 to 68 minutes and the active run at fast_hot 84 minutes, against 56 to 64 and 79 minutes for the longer decks of commit 519d168. The shorter decks therefore did not make the runs shorter, so each time step of the circuit with the clamps costs more. That has not been profiled yet. The active run at fast_hot gave 3.034 V of hv peak against 3.257 V before the clamps, and the standby runs 3.020 to 3.042 V.
+In the `.ci/run` of commit bc7d4ca on a clean clone, with those two runs beside it, the standby runs took 65 to 68 minutes and the active runs 84 to 98 minutes, against 56 to 64 and 79 to 91 minutes for the longer decks of commit 519d168. The shorter decks therefore did not make the runs shorter, so each time step of the circuit with the clamps costs more. That has not been profiled yet. The active runs gave 3.034 to 3.095 V of hv peak (3.257 V at fast_hot before the clamps) and the standby runs 3.020 to 3.042 V, so `hv_stress` and `hv_stress_switch` are met at every corner in that run. The active runs gave 3.003 to 3.009 V, 33.1 to 55.2 mV of ripple, 0.675 to 1.125 us of start-up, 0.620 to 0.671 mA and 0.78 to 4.8 mV of drift, and the efficiency at typical read 39.84%, under the 40% stretch row. The standby runs gave a droop of 12.5 to 20.3 mV. The model benches had not ended when this was written.
 
 ## Open items
 
