@@ -134,7 +134,7 @@ print hv_vgs_v hv_vgd_v hv_vds_v lv_overshoot_mv junction_forward_mv junction_pc
 * where each peak is, as text lines that carry no figure
 let hv_peak_v = max(hv_vgs_v, max(hv_vgd_v, hv_vds_v))
 print hv_peak_v lv_peak_v
-set vgs_pairs = ( "m1 gate enb to source vss" "mna and mrnb gate gna to source in" "mnb and mrna gate gnb to source in" "mpa and mrpb gate gpa to source out" "mpb and mrpa gate gpb to source out" "mca and mcb gate in to source cm" )
+set vgs_pairs = ( "m1 gate enb to source vss" "mna and mrnb gate gna to source in, mca gate in to drain gna" "mnb and mrna gate gnb to source in, mcb gate in to drain gnb" "mpa and mrpb gate gpa to source out" "mpb and mrpa gate gpb to source out" "mca and mcb gate in to source cm" )
 set vgd_pairs = ( "m1 gate enb to drain vout" "mna gate gna to drain a" "mnb gate gnb to drain b" "mpa gate gpa to drain a" "mpb gate gpb to drain b" "mrna gate gnb to drain gna and mrnb gate gna to drain gnb" "mrpa gate gpb to drain gpa and mrpb gate gpa to drain gpb" "mcm gate clamp to drain cm" )
 set vds_pairs = ( "m1 drain vout to source vss" "mna drain a to source in" "mnb drain b to source in" "mpa drain a to source out" "mpb drain b to source out" "mrna drain gna to source in" "mrnb drain gnb to source in" "mrpa drain gpa to source out" "mrpb drain gpb to source out" "mca drain gna to source cm" "mcb drain gnb to source cm" "mcm drain cm to source vss" )
 let hv_vgs_ns = 1e9*hv_vgs_at
