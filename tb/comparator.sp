@@ -41,8 +41,19 @@ xabove above_seen above_seen_n clock1 above vdd vdd 0 sg13g2_dfrbp_1
 set num_threads=1
 save vdd vout tap vref ckp below above held
 
+* the divider's mismatch moves TAP by several millivolts, so the ramp is centred on VREF at TAP
+op
+let ratio = v(tap)/v(vout)
+let low = (v(vref) - 10m)/ratio
+let high = (v(vref) + 10m)/ratio
+set low = "$&low"
+set high = "$&high"
+alterparam vstart=$low
+alterparam vstop=$high
+reset
+
 * ramp: TAP from 10 mV below VREF to 10 mV above, 0.1 mV a strobe, 212 strobes
-tran 100p 2.65u
+tran 100p 2.65u 0 1n
 let half = v(vdd)[0]/2
 let ratio = v(tap)[0]/v(vout)[0]
 
@@ -99,7 +110,7 @@ foreach side -1 1
     alterparam vstart=$level
     alterparam vstop=$level
     reset
-    tran 100p 120n
+    tran 100p 120n 0 1n
     let half = v(vdd)[0]/2
     meas tran start when v(ckp)=$&half rise=8
     meas tran seentap find v(tap) at=$&start

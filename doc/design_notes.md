@@ -355,6 +355,51 @@ The decks were also cut to what their figures need. In the run of commit 519d168
 
 In the `.ci/run` of commit bc7d4ca on a clean clone, with those two runs beside it, the standby runs took 65 to 68 minutes and the active runs 84 to 98 minutes, against 56 to 64 and 79 to 91 minutes for the longer decks of commit 519d168. The shorter decks therefore did not make the runs shorter, so each time step of the circuit with the clamps costs more. That has not been profiled yet. The active runs gave 3.034 to 3.095 V of hv peak (3.257 V at fast_hot before the clamps) and the standby runs 3.020 to 3.042 V, so `hv_stress` and `hv_stress_switch` are met at every corner in that run. The active runs gave 3.003 to 3.009 V, 33.1 to 55.2 mV of ripple, 0.675 to 1.125 us of start-up, 0.620 to 0.671 mA and 0.78 to 4.8 mV of drift, and the efficiency at typical read 39.84%, under the 40% stretch row. The standby runs gave a droop of 12.5 to 20.3 mV. The model benches had not ended when this was written.
 
+## Run cost of the gate clamps
+
+A copy of the extracted active deck at typical (the run folder that `signoff sim` writes, with the macro's options of commit c950902), run alone to 0.6 us with `rusage all`, took 500 s, 82,311 Newton iterations and 23,047 time points, of which 6,732 were rejected. An iteration costs 6.1 ms, 85% of it in device evaluation. The circuit now holds 998 MOS (controller 524, pump 228, clock driver 184, comparator 54), 120 kit diodes in the twelve tubs and 24 pnpMPA, against the 408 MOS of the first profile at 2.1 to 2.5 ms an iteration. The cost of an iteration has grown with the device count, and the routed controller with its ten flops on CKP is half of it. A period still takes about 680 points while the pump charges the output. An iteration limit of 30 in place of 10 gave the same iterations, so no Newton iteration reaches its limit on that span. Without the tubs, without the pnpMPA, or without both, the iterations changed by under 1%, and vntol=1e-4 with abstol=1e-10 cut them by 3%.
+
+The same 0.6 us at typical, in batches of six or seven runs side by side, gave these counts. The macro's options took 546 s in such a batch.
+
+| Options | Newton iterations | Points accepted, rejected | Wall time | VOUT mean, 0.4 to 0.6 us |
+|---|---|---|---|---|
+| gear, reltol=1e-4 (the macro's) | 82,311 | 16,315, 6,732 | 546 s | 1.86726 V |
+| gear, reltol=1e-4, trtol=20 | 60,299 | 10,822, 4,377 | 415 s | 1.86708 V |
+| gear, reltol=3e-4 | 58,653 | 10,605, 4,431 | 392 s | 1.86707 V |
+| gear, reltol=5e-4 | 49,631 | 8,522, 3,501 | 351 s | 1.86684 V |
+| gear, reltol=1e-3 | 41,321 | 6,216, 2,399 | 286 s | 1.86648 V |
+| gear, reltol=3e-4, trtol=20 | 42,906 | 6,690, 2,563 | 307 s | 1.86660 V |
+| trapezoidal, reltol=1e-4, trtol=20 | 44,173 | 7,358, 2,799 | 310 s | 1.86713 V |
+| trapezoidal, reltol=5e-4 | stopped at 0.377 us, net12 of the PHASE flop | | | |
+
+So the looser settings would cut the cost of a run by up to half. Each was then run on copies of the whole extracted decks, five to nine runs side by side, and each stopped some run with "timestep too small". A stop is repeatable: a copy of the same deck with the same options stops at the same time point, whatever is saved, so the run of that corner in CI would stop there too.
+
+| Options (gear unless named) | Active, fast_cold | Active, fast_hot | Other runs |
+|---|---|---|---|
+| reltol=3e-4, trtol=20 | stopped at 0.163 us | stopped at 0.277 us | typical and slow_cold ran 41 minutes without a stop and were then ended by hand |
+| the same, gmin=1e-10 | ran through, 22.3 min | stopped at 0.402 us | |
+| the same, rshunt=1e11 | ran through, 22.4 min | stopped at 0.627 us | |
+| the same, gmin=1e-10 and rshunt=1e11 | | stopped at 0.240 us | |
+| the same, rshunt=1e10 | stopped at 0.338 us | | |
+| the same, cshunt=1e-16 | stopped at 0.863 us | | |
+| the same, vntol=1e-4 | passed 1.44 us | passed 1.46 us | active typical stopped at 0.225 us, slow_cold at 0.044 us |
+| the same, vntol=1e-3 | stopped at 0.752 us | | |
+| the same, KLU | passed 0.477 us | passed 0.878 us | slower than the default solver |
+| the same, tubs without their shorted p-well diodes | ran through | stopped at 2.265 us | standby fast_hot stopped at 4.752 us |
+| the same, without the tubs | stopped at 0.338 us | stopped at 0.602 us | |
+| reltol=3e-4, trtol=10, gmin=1e-10, rshunt=1e11 | stopped at 0.538 us | stopped at 1.052 us | |
+| reltol=1e-4, trtol=20, gmin=1e-10, rshunt=1e11 | | stopped at 1.315 us | |
+| reltol=5e-4, gmin=1e-10, rshunt=1e11 | stopped at 1.975 us | stopped at 2.390 us | standby fast_hot stopped at 4.002 us |
+| trapezoidal, reltol=1e-4, trtol=20, gmin=1e-10, rshunt=1e11 | | stopped at 1.003 us | |
+| reltol=3e-4, trtol=20, largest step 0.5 ns | stopped at 0.040 us | passed 0.604 us | |
+| reltol=3e-4, trtol=20, largest step 0.25 ns | stopped at 0.175 us | stopped at 0.565 us | |
+
+With reltol=3e-4 and trtol=20, raising itl4 to 40 or 100, the pivot tolerances (pivrel=1e-2, pivtol=1e-10), gmin=1e-9, chgtol=1e-13 or abstol=1e-9 each stopped the fast_cold copy at or before 0.19 us. ngspice names net12 of the PHASE flop, a substrate diode of the stage-2 tub of segment A, or a stage-1 pnpMPA. At the stop at 0.163 us every node was saved, and the flop was at rest with net12 held at 0 V by its on transistor. That stop came 0.2 ns into a CLK edge, and the stop at 0.240 us at fast_hot came 2.4 ns after one, as a plate edge started, with the tub's node N1 at 0.97 V and moving slowly. So the named element is where the residual is largest, not a cause, as the notes above found for reltol=1e-3. Only the macro's options have carried every extracted run through, in the CI runs of commits 519d168 and bc7d4ca, and they stay. The whole-circuit runs therefore still cost what the run of commit bc7d4ca measured.
+
+Two changes that move no figure were taken. Each tub is now the kit's ddnwpsub alone, where it was an isolbox whose p-well and ring are tied together. That tie shorts the isolbox's six p-well diodes, which carried no current or charge but each added a series-resistance node, 72 in all. The comparator bench's ramp and decision runs take a largest step of 1 ns in place of 100 ps. On its first mismatch sample that took 152,127 iterations in place of 189,065, with offsets of 0.7124 and 0.7158 mV and decisions of 1.2786 and 1.2790 ns. A ramp of 0.2 mV a strobe, half as long, was tried as well and was not taken.
+
+The comparator bench's fourth mismatch sample read below at every strobe of its ramp, with the old step and the new alike, so the offset rows could not be measured (`signoff sim` of the comparator bench on the extraction of this checkout). Its divider's mismatch put TAP 4.7 mV below its nominal level, so the ramp that was meant to span VREF less 10 mV to VREF plus 10 mV at TAP reached only 5.3 mV above VREF, and that sample's comparator trips at 4.8 mV. The bench now takes the divider's ratio from an operating point first and centres the ramp on VREF at TAP. All 30 samples then gave an offset, with a sigma of 2.08 mV, and the first sample moved from 0.712 to 0.785 mV, within one step of the ramp's 0.1 mV.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
