@@ -393,12 +393,19 @@ So the looser settings would cut the cost of a run by up to half. Each was then 
 | trapezoidal, reltol=1e-4, trtol=20, gmin=1e-10, rshunt=1e11 | | stopped at 1.003 us | |
 | reltol=3e-4, trtol=20, largest step 0.5 ns | stopped at 0.040 us | passed 0.604 us | |
 | reltol=3e-4, trtol=20, largest step 0.25 ns | stopped at 0.175 us | stopped at 0.565 us | |
+| reltol=3e-4, trtol=20, cshunt=1e-15 | stopped at 2.389 us | stopped at 1.390 us | |
 
 With reltol=3e-4 and trtol=20, raising itl4 to 40 or 100, the pivot tolerances (pivrel=1e-2, pivtol=1e-10), gmin=1e-9, chgtol=1e-13 or abstol=1e-9 each stopped the fast_cold copy at or before 0.19 us. ngspice names net12 of the PHASE flop, a substrate diode of the stage-2 tub of segment A, or a stage-1 pnpMPA. At the stop at 0.163 us every node was saved, and the flop was at rest with net12 held at 0 V by its on transistor. That stop came 0.2 ns into a CLK edge, and the stop at 0.240 us at fast_hot came 2.4 ns after one, as a plate edge started, with the tub's node N1 at 0.97 V and moving slowly. So the named element is where the residual is largest, not a cause, as the notes above found for reltol=1e-3. Only the macro's options have carried every extracted run through, in the CI runs of commits 519d168 and bc7d4ca, and they stay. The whole-circuit runs therefore still cost what the run of commit bc7d4ca measured.
 
 Two changes that move no figure were taken. Each tub is now the kit's ddnwpsub alone, where it was an isolbox whose p-well and ring are tied together. That tie shorts the isolbox's six p-well diodes, which carried no current or charge but each added a series-resistance node, 72 in all. The comparator bench's ramp and decision runs take a largest step of 1 ns in place of 100 ps. On its first mismatch sample that took 152,127 iterations in place of 189,065, with offsets of 0.7124 and 0.7158 mV and decisions of 1.2786 and 1.2790 ns. A ramp of 0.2 mV a strobe, half as long, was tried as well and was not taken.
 
 The comparator bench's fourth mismatch sample read below at every strobe of its ramp, with the old step and the new alike, so the offset rows could not be measured (`signoff sim` of the comparator bench on the extraction of this checkout). Its divider's mismatch put TAP 4.7 mV below its nominal level, so the ramp that was meant to span VREF less 10 mV to VREF plus 10 mV at TAP reached only 5.3 mV above VREF, and that sample's comparator trips at 4.8 mV. The bench now takes the divider's ratio from an operating point first and centres the ramp on VREF at TAP. All 30 samples then gave an offset, with a sigma of 2.08 mV, and the first sample moved from 0.712 to 0.785 mV, within one step of the ramp's 0.1 mV.
+
+## Schematic record of the clamped circuit
+
+The schematic record (`tclsh scripts/records.tcl schematic typical slow_cold fast_cold fast_hot -jobs 8`) was run on commit 85fa595, eight runs side by side with one to three trial runs beside them. Every active run ran through, the one at fast_cold included, in 25.7 to 32.9 minutes. They gave 3.0030 to 3.0073 V, 34.3 to 56.1 mV of ripple, 0.65 to 1.075 us of start-up, 0.580 to 0.604 mA, and hv peaks of 3.068 to 3.089 V. At slow_cold, the corner of `make sim RANGE=act CORNER=ss TEMP=-40`, the run printed 3.003 V, 34.3 mV, 1.075 us and 0.595 mA after 32.9 minutes. The standby runs at typical and slow_cold ran through in 22.2 and 25.9 minutes, with droops of 18.7 and 19.0 mV. The standby run at fast_cold stopped with "timestep too small" at 6.000 us, naming net12 of the PHASE flop, so the schematic record still does not run through at every corner. The standby run at fast_hot ran through in 20.2 minutes, with 2.9997 V, a droop of 17.1 mV, 0.70 mV of drift and an hv peak of 3.041 V. Its supply of 36.3 uA misses the standby supply row, which the specification holds at typical only, so `signoff sim` ended with a miss and the record script wrote that run as failed without its figures.
+
+A copy of the schematic active deck at typical, run to 0.6 us beside those runs, took 85,946 iterations (82,311 on the extraction) and 374 s, 4.3 ms an iteration against 6.1 ms on the extraction. The extraction's 1,154 capacitors thus cost about two fifths more a step, and the steps are as many.
 
 ## Open items
 
