@@ -19,32 +19,35 @@ tollgatepump is a regulated charge-pump hard macro for IHP SG13G2. It holds a 3.
 The pump array and the comparator are the drawn core. Each has a configuration of its own (`signoff/pump_array.toml`, `signoff/comparator.toml`) that passes the kit's DRC, LVS against its schematic and extraction (capacitance only), with the array's area of 65,144 um2 (at most 70,000) and 213 uA of capacity at slow_cold, and the comparator's latched decision in 1.76 ns for 1 mV below (at most 2 ns, slow_cold). In the macro's configuration signoff simulates the extracted array and comparator, wrapped in the pump's SPICE level that adds the tub and substrate junctions Magic does not extract, and the schematics of the clock driver, controller, divider and discharge. signoff therefore labels each row "met on the schematic", since those blocks have no layout.
 
 <!-- make datasheet: results begin -->
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit b0749e5. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-24 01:49 UTC with the verdict PASS, and whose inputs equal the files of commit 8a9a702. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 0.1379 V |
-| ripple | at most 100 mV | 41.45 mV | 31.96 mV | 54.83 mV | 53.62 mV | 45.17 mV |
-| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.925 us |
-| droop | at most 150 mV | 15.01 mV | 24.58 mV | 14.72 mV | 16 mV | 125.4 mV |
-| supply_active | at most 1.0 mA | 0.6063 mA |  |  |  | 0.3937 mA |
-| supply_standby | at most 25 uA | 20.89 uA |  |  |  | 4.111 uA |
-| comparator_offset | sigma at most 5 mV | 1.968 mV |  |  |  | 3.032 mV |
-| model_startup | at most 15 % | 0 % | 2.326 % | 3.846 % | 0 % | 11.15 % |
-| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1421 V |
-| regulation_standby | 2.85 to 3.15 V | 3 V | 3.001 V | 2.999 V | 3.001 V | 0.149 V |
-| divider_current | at most 1.0 uA | 0.528 uA | 0.3655 uA | 0.6073 uA | 0.8869 uA | 0.1131 uA |
-| switch_margin | at least 100 mV |  | 302.8 mV |  |  | 202.8 mV |
+| vout_mean | 2.85 to 3.15 V | 3.006 V | 3.003 V | 3.006 V | 3.009 V | 0.1415 V |
+| ripple | at most 100 mV | 41.8 mV | 33.1 mV | 55.22 mV | 54.02 mV | 44.78 mV |
+| startup | at most 4 us | 0.8 us | 1.125 us | 0.675 us | 0.7 us | 2.875 us |
+| droop | at most 150 mV | 13.12 mV | 20.28 mV | 16.03 mV | 12.47 mV | 129.7 mV |
+| supply_active | at most 1.0 mA | 0.6288 mA |  |  |  | 0.3712 mA |
+| supply_standby | at most 25 uA | 22.34 uA |  |  |  | 2.665 uA |
+| comparator_offset | sigma at most 5 mV | 2.078 mV |  |  |  | 2.922 mV |
+| model_startup | at most 15 % | 0 % | 2.222 % | 3.704 % | 0 % | 11.3 % |
+| regulation_typical | 2.85 to 3.15 V | 3.006 V |  |  |  | 0.1441 V |
+| regulation_standby | 2.85 to 3.15 V | 3.001 V | 3.001 V | 3 V | 3.002 V | 0.1477 V |
+| divider_current | at most 1.0 uA | 0.5279 uA | 0.3655 uA | 0.6072 uA | 0.8869 uA | 0.1131 uA |
+| switch_margin | at least 100 mV |  | 302.0 mV |  |  | 202.0 mV |
 | logic_bench | at most 0 | 0 |  |  |  | 0 |
 | logic_reset | at most 0 | 0 |  |  |  | 0 |
-| flow_setup_slack | at least 0 ns | 0.1228 ns |  |  |  | 0.1228 ns |
-| flow_hold_slack | at least 0 ns | 0.06999 ns |  |  |  | 0.06999 ns |
+| flow_setup_slack | at least 0 ns | 0.03412 ns |  |  |  | 0.03412 ns |
+| flow_hold_slack | at least 0 ns | 0.1372 ns |  |  |  | 0.1372 ns |
 | flow_violations | at most 0 | 0 |  |  |  | 0 |
-| efficiency (stretch) | at least 40 % | 41.34 % |  |  |  | 1.342 % |
-| comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.968 mV |  |  |  | 1.032 mV |
-| divider_ratio_flat (project) | at most 0.25 % | 0.01452 % | 0.2062 % | 0.1866 % | 0.1969 % | 0.04378 % |
+| efficiency (stretch) | at least 40 % | 39.84 % (missed) |  |  |  | -0.161 % |
+| comparator_offset_stretch (stretch) | sigma at most 3 mV | 2.078 mV |  |  |  | 0.9215 mV |
+| divider_ratio_flat (project) | at most 0.25 % | 0.01434 % | 0.2065 % | 0.1863 % | 0.1967 % | 0.04347 % |
+| hv_stress (project) | at most 3.2 V | 3.073 V | 3.122 V | 3.074 V | 3.034 V | 0.0783 V |
+| hv_stress_switch (project) | at most 3.2 V | 3.03 V | 3.02 V | 3.041 V | 3.042 V | 0.158 V |
+| lv_stress (project) | at most 1.5 V | 1.293 V | 1.212 V | 1.426 V | 1.401 V | 0.0735 V |
 | divider_mismatch (project) | sigma at most 15 mV | 11.04 mV |  |  |  | 3.957 mV |
-| fitted_capacity (project) | at least 165 uA |  | 197.6 uA |  |  | 32.57 uA |
+| fitted_capacity (project) | at least 165 uA |  | 197.2 uA |  |  | 32.23 uA |
 <!-- make datasheet: results end -->
 
 The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit cfbbbbc, which ended SIGNOFF PASS, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 20.9 uA at typical, 20.3 uA at slow_cold, 22.4 uA at fast_cold and 35.8 uA at fast_hot in the same run. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in that run.

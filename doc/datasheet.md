@@ -54,50 +54,56 @@ EN low parks both segments with every switch off and pulls VOUT to VSS through t
 
 ## Specification
 
-Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-23 00:20 UTC with the verdict PASS, and whose inputs equal the files of commit b0749e5. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
+Every figure in this table comes from the sign-off run in `build/signoff/tollgatepump`, whose report.json is dated 2026-12-24 01:49 UTC with the verdict PASS, and whose inputs equal the files of commit 8a9a702. Rows with one figure are held at one corner by the specification. A cell reads no value where the run gave the row none, as when a run of that row stopped at some corner. A margin is the distance to the nearer limit, in the row's unit.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.008 V | 3.006 V | 3.009 V | 3.012 V | 0.1379 V |
-| ripple | at most 100 mV | 41.45 mV | 31.96 mV | 54.83 mV | 53.62 mV | 45.17 mV |
-| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.675 us | 2.925 us |
-| droop | at most 150 mV | 15.01 mV | 24.58 mV | 14.72 mV | 16 mV | 125.4 mV |
-| supply_active | at most 1.0 mA | 0.6063 mA |  |  |  | 0.3937 mA |
-| supply_standby | at most 25 uA | 20.89 uA |  |  |  | 4.111 uA |
-| comparator_offset | sigma at most 5 mV | 1.968 mV |  |  |  | 3.032 mV |
-| model_startup | at most 15 % | 0 % | 2.326 % | 3.846 % | 0 % | 11.15 % |
-| regulation_typical | 2.85 to 3.15 V | 3.008 V |  |  |  | 0.1421 V |
-| regulation_standby | 2.85 to 3.15 V | 3 V | 3.001 V | 2.999 V | 3.001 V | 0.149 V |
-| divider_current | at most 1.0 uA | 0.528 uA | 0.3655 uA | 0.6073 uA | 0.8869 uA | 0.1131 uA |
-| switch_margin | at least 100 mV |  | 302.8 mV |  |  | 202.8 mV |
+| vout_mean | 2.85 to 3.15 V | 3.006 V | 3.003 V | 3.006 V | 3.009 V | 0.1415 V |
+| ripple | at most 100 mV | 41.8 mV | 33.1 mV | 55.22 mV | 54.02 mV | 44.78 mV |
+| startup | at most 4 us | 0.8 us | 1.125 us | 0.675 us | 0.7 us | 2.875 us |
+| droop | at most 150 mV | 13.12 mV | 20.28 mV | 16.03 mV | 12.47 mV | 129.7 mV |
+| supply_active | at most 1.0 mA | 0.6288 mA |  |  |  | 0.3712 mA |
+| supply_standby | at most 25 uA | 22.34 uA |  |  |  | 2.665 uA |
+| comparator_offset | sigma at most 5 mV | 2.078 mV |  |  |  | 2.922 mV |
+| model_startup | at most 15 % | 0 % | 2.222 % | 3.704 % | 0 % | 11.3 % |
+| regulation_typical | 2.85 to 3.15 V | 3.006 V |  |  |  | 0.1441 V |
+| regulation_standby | 2.85 to 3.15 V | 3.001 V | 3.001 V | 3 V | 3.002 V | 0.1477 V |
+| divider_current | at most 1.0 uA | 0.5279 uA | 0.3655 uA | 0.6072 uA | 0.8869 uA | 0.1131 uA |
+| switch_margin | at least 100 mV |  | 302.0 mV |  |  | 202.0 mV |
 | logic_bench | at most 0 | 0 |  |  |  | 0 |
 | logic_reset | at most 0 | 0 |  |  |  | 0 |
-| flow_setup_slack | at least 0 ns | 0.1228 ns |  |  |  | 0.1228 ns |
-| flow_hold_slack | at least 0 ns | 0.06999 ns |  |  |  | 0.06999 ns |
+| flow_setup_slack | at least 0 ns | 0.03412 ns |  |  |  | 0.03412 ns |
+| flow_hold_slack | at least 0 ns | 0.1372 ns |  |  |  | 0.1372 ns |
 | flow_violations | at most 0 | 0 |  |  |  | 0 |
-| efficiency (stretch) | at least 40 % | 41.34 % |  |  |  | 1.342 % |
-| comparator_offset_stretch (stretch) | sigma at most 3 mV | 1.968 mV |  |  |  | 1.032 mV |
-| divider_ratio_flat (project) | at most 0.25 % | 0.01452 % | 0.2062 % | 0.1866 % | 0.1969 % | 0.04378 % |
+| efficiency (stretch) | at least 40 % | 39.84 % (missed) |  |  |  | -0.161 % |
+| comparator_offset_stretch (stretch) | sigma at most 3 mV | 2.078 mV |  |  |  | 0.9215 mV |
+| divider_ratio_flat (project) | at most 0.25 % | 0.01434 % | 0.2065 % | 0.1863 % | 0.1967 % | 0.04347 % |
+| hv_stress (project) | at most 3.2 V | 3.073 V | 3.122 V | 3.074 V | 3.034 V | 0.0783 V |
+| hv_stress_switch (project) | at most 3.2 V | 3.03 V | 3.02 V | 3.041 V | 3.042 V | 0.158 V |
+| lv_stress (project) | at most 1.5 V | 1.293 V | 1.212 V | 1.426 V | 1.401 V | 0.0735 V |
 | divider_mismatch (project) | sigma at most 15 mV | 11.04 mV |  |  |  | 3.957 mV |
-| fitted_capacity (project) | at least 165 uA |  | 197.6 uA |  |  | 32.57 uA |
+| fitted_capacity (project) | at least 165 uA |  | 197.2 uA |  |  | 32.23 uA |
 
-The sign-off run labels the figures of comparator_offset, comparator_offset_stretch, divider_current, divider_mismatch, divider_ratio_flat, droop, efficiency, fitted_capacity, model_startup, regulation_standby, regulation_typical, ripple, startup, supply_active, supply_standby, switch_margin and vout_mean "schematic", and those of flow_hold_slack, flow_setup_slack, flow_violations, logic_bench and logic_reset "configured". Its configuration simulates the extracted pump array and comparator with the schematics of the clock driver, controller, divider and discharge.
+The sign-off run labels the figures of comparator_offset, comparator_offset_stretch, divider_current, divider_mismatch, divider_ratio_flat, droop, efficiency, fitted_capacity, hv_stress, hv_stress_switch, lv_stress, model_startup, regulation_standby, regulation_typical, ripple, startup, supply_active, supply_standby, switch_margin and vout_mean "schematic", and those of flow_hold_slack, flow_setup_slack, flow_violations, logic_bench and logic_reset "configured". Its configuration simulates the extracted pump array and comparator with the schematics of the clock driver, controller, divider and discharge.
 
 ### On the schematic
 
-The whole-circuit benches were run on the schematics of every block for doc/records/schematic.csv (tclsh scripts/records.tcl schematic typical slow_cold fast_cold fast_hot, 2026-12-23). The other rows come from block benches, which the sign-off run simulates on the netlists named above.
+The whole-circuit benches were run on the schematics of every block for doc/records/schematic.csv (tclsh scripts/records.tcl schematic typical slow_cold fast_cold fast_hot, 2026-12-24). The other rows come from block benches, which the sign-off run simulates on the netlists named above.
 
 | Row | Limit | typical | slow_cold | fast_cold | fast_hot | Least margin |
 |---|---|---|---|---|---|---|
-| vout_mean | 2.85 to 3.15 V | 3.007 V | 3.006 V | no value | 3.01 V | 0.1401 V |
-| ripple | at most 100 mV | 44.82 mV | 34.05 mV | no value | 54.07 mV | 45.93 mV |
-| startup | at most 4 us | 0.8 us | 1.05 us | no value | 0.675 us | 2.95 us |
-| droop | at most 150 mV | 15.73 mV | 23.7 mV | 13.59 mV | 10.42 mV | 126.3 mV |
-| supply_active | at most 1.0 mA | 0.5664 mA |  |  |  | 0.4336 mA |
-| supply_standby | at most 25 uA | 18.86 uA |  |  |  | 6.137 uA |
-| regulation_typical | 2.85 to 3.15 V | 3.007 V |  |  |  | 0.1427 V |
-| regulation_standby | 2.85 to 3.15 V | 2.998 V | 2.999 V | 2.997 V | no value | 0.1474 V |
-| efficiency (stretch) | at least 40 % | 44.25 % |  |  |  | 4.247 % |
+| vout_mean | 2.85 to 3.15 V | 3.005 V | 3.003 V | 3.006 V | 3.007 V | 0.1427 V |
+| ripple | at most 100 mV | 44.56 mV | 34.29 mV | 56.1 mV | 54.41 mV | 43.9 mV |
+| startup | at most 4 us | 0.8 us | 1.075 us | 0.65 us | 0.7 us | 2.925 us |
+| droop | at most 150 mV | 18.75 mV | 19.05 mV | no value | no value | 131.0 mV |
+| supply_active | at most 1.0 mA | 0.5831 mA |  |  |  | 0.4169 mA |
+| supply_standby | at most 25 uA | 21.3 uA |  |  |  | 3.696 uA |
+| regulation_typical | 2.85 to 3.15 V | 3.005 V |  |  |  | 0.1455 V |
+| regulation_standby | 2.85 to 3.15 V | 3 V | 3.001 V | no value | no value | 0.1491 V |
+| efficiency (stretch) | at least 40 % | 42.94 % |  |  |  | 2.936 % |
+| hv_stress (project) | at most 3.2 V | 3.088 V | 3.089 V | 3.08 V | 3.068 V | 0.1108 V |
+| hv_stress_switch (project) | at most 3.2 V | 3.029 V | 3.018 V | no value | no value | 0.1711 V |
+| lv_stress (project) | at most 1.5 V | 1.299 V | 1.241 V | 1.432 V | 1.399 V | 0.06806 V |
 
 ## Curves
 
@@ -115,7 +121,7 @@ Ripple in regulation, standby range, 2 uA, from build/signoff/tollgatepump/spec/
 
 ![Droop at the switch from standby to active (at 14 us)](datasheet_droop.png)
 
-Droop at the switch from standby to active (at 14 us), from build/signoff/tollgatepump/spec/droop/typical/droop.dat, build/signoff/tollgatepump/spec/droop/slow_cold/droop.dat, build/signoff/tollgatepump/spec/droop/fast_cold/droop.dat, build/signoff/tollgatepump/spec/droop/fast_hot/droop.dat.
+Droop at the switch from standby to active (at 14 us), from build/signoff/tollgatepump/spec/standby/typical/standby.dat, build/signoff/tollgatepump/spec/standby/slow_cold/standby.dat, build/signoff/tollgatepump/spec/standby/fast_cold/standby.dat, build/signoff/tollgatepump/spec/standby/fast_hot/standby.dat.
 
 ## Efficiency
 
@@ -179,10 +185,10 @@ The model bench of the sign-off run (build/signoff/tollgatepump) printed these f
 
 | Corner | Start-up, model and transistors | Error | Mean | Error | Ripple | Error | Supply | Error | Fitted capacity at 3.0 V, active |
 |---|---|---|---|---|---|---|---|---|---|
-| typical | 0.8 and 0.8 us | 0.00% | 3.012 and 3.008 V | 0.14% | 47.81 and 41.49 mV | 15.25% | 0.5953 and 0.6062 mA | 1.81% | 324.9 uA |
-| slow_cold | 1.1 and 1.075 us | 2.33% | 3.004 and 3.006 V | 0.06% | 37.79 and 32.03 mV | 17.98% | 0.6622 and 0.641 mA | 3.31% | 197.6 uA |
-| fast_cold | 0.625 and 0.65 us | 3.85% | 3.018 and 3.008 V | 0.31% | 57.41 and 54.67 mV | 5.02% | 0.5734 and 0.5872 mA | 2.35% | 460.0 uA |
-| fast_hot | 0.675 and 0.675 us | 0.00% | 3.018 and 3.012 V | 0.21% | 57.16 and 53.63 mV | 6.59% | 0.6066 and 0.6104 mA | 0.63% | 455.7 uA |
+| typical | 0.8 and 0.8 us | 0.00% | 3.01 and 3.006 V | 0.15% | 45.86 and 41.62 mV | 10.20% | 0.6193 and 0.6288 mA | 1.51% | 325.0 uA |
+| slow_cold | 1.1 and 1.125 us | 2.22% | 3.005 and 3.002 V | 0.08% | 38.55 and 52.55 mV | 26.63% | 0.6862 and 0.6945 mA | 1.19% | 197.2 uA |
+| fast_cold | 0.65 and 0.675 us | 3.70% | 3.016 and 3.006 V | 0.34% | 57.84 and 54.8 mV | 5.56% | 0.6007 and 0.6206 mA | 3.21% | 460.4 uA |
+| fast_hot | 0.7 and 0.7 us | 0.00% | 3.017 and 3.008 V | 0.32% | 57.32 and 53.42 mV | 7.29% | 0.6341 and 0.6449 mA | 1.68% | 454.8 uA |
 
 ### Long records
 
@@ -227,17 +233,20 @@ These items stand in signoff/pending. Each is still run and printed where it has
 
 | Item | State |
 |---|---|
-| logic_supply | the routed controller draws 29.0 uA at typical in its block bench (tb/ctrl.sp, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic; its six flops on the strobe and its clock tree switch at every strobe |
-| run_time | with the routed controller each whole-circuit run took 26.1 to 45.4 minutes on one core in the .ci/run of commit cfbbbbc (active 38.3 to 45.4, standby 31.6 to 36.0, droop 26.1 to 28.4, model 30.0 to 33.6), against 15 minutes and the plan's 5 |
-| ci_time | .ci/run took 83 minutes on 8 cores for commit cfbbbbc, against the 30 minutes it aims at; it stays within the 90 it may take |
+| logic_supply | the routed controller draws 45.2 uA at typical in its block bench (tb/ctrl.sp, a strobe every 12.5 ns and a decision below at each), against the plan's 10 uA for logic; its ten flops, the clock inverters of its falling-edge flops and its clock tree switch at every strobe |
+| run_time | in the .ci/run of commit bc7d4ca (3.05 us active deck, 14.5 us standby deck) the standby runs took 65 to 68 minutes and the active runs 84 to 98 minutes, each on one core, against 15 minutes and the plan's 5; a Newton iteration of the active deck costs 6.1 ms over 998 MOS, half of them in the routed controller, and looser tolerances, trtol, gmin, rshunt, cshunt, vntol and KLU each stopped some extracted whole-circuit copy with timestep too small (design notes, Run cost of the gate clamps), so the options stay at reltol=1e-4 |
+| ci_time | .ci/run took 150 minutes on 8 cores for commit 519d168, the run of commit bc7d4ca had not ended after 105 minutes, and CI stopped the run of commit c950902 at 120 minutes, against the 30 minutes it aims at and the 90 it may take; the whole-circuit runs hold about 1,000 core-minutes at the macro's options |
 | returned_charge | the charge returned through the array's output pin is 4.6 to 6.9% of the charge delivered in the active range (extracted array), against the 2% budget; the pin figure also carries the output junctions' displacement charge |
 | junction_charge | the substrate PNP collector charge is 1.7 to 2.7% of the charge delivered in the active range and 2.1 to 3.7% in standby (extracted array), against the 2% budget; tub and n-well selectors are not built |
-| hv_vgd | the largest hv gate-to-drain voltage reached 3.24 V at fast_hot in the active run of commit cfbbbbc (reltol=1e-4) and 3.31 V at reltol=5e-5 (commit 7136d00), against the 3.3 V rating; the tighter run resolves the peak better |
 | lv_overshoot | the plate and phase lines pass their rails by up to 183 mV at slow_cold in the active deck (coupling from the flying and boost capacitors) |
 | standby_supply_hot | the standby supply was 35.8 uA at fast_hot with the routed controller (commit cfbbbbc), and 33.1 uA at fast_hot and 20.6 uA at fast_cold before it, against the plan's 20 uA (the clock driver drew 23.7 of 31.0 uA at fast_hot in a run with a sense source on each block); the specification holds 25 uA at typical only |
 | comparator_supply | the extracted comparator draws 37.6 uA at 40 MHz at typical, against the 40 uA the plan gives the comparator and clock together |
 | pulse_charge | one active pulse carried 5.81 pC at fast_hot in the first circuit, against the plan's 5.7 pC; not measured again |
 | crossing_divider | the divider's ratio error is 0.26% (fast, 125 C, 1.08 V) and 0.27% (slow MOS, -40 C, 1.08 V, fast passives) at the crossings on the schematic comparator, against 0.25% |
-| edge_to_plate | the clock driver's block bench gives 4.10 ns at slow_cold and 4.12 to 4.21 ns at the slow crossings from CLK to plate with the comparator's 2 ns counted, against 4 ns; the whole circuit gave 4.05 ns at slow_cold with the routed controller (commit cfbbbbc) |
-| fast_cold_stall | with gmin=1e-12 every extracted whole-circuit run ran through in the .ci/run of commit cfbbbbc, but the active run on the schematic at fast_cold stopped with timestep too small at 3.81 us (doc/records/schematic.csv); the stop moves with any change of options or netlist |
-| standby_settling_hot | the standby window at fast_hot drifted by 7.7 mV on the schematic (doc/records/schematic.csv) and 5.5 mV extracted (commit cfbbbbc), against the 6 mV that the settling check allows; in that extracted run the 1 us means rose from 2.9988 to 3.0029 V across the window, so its standby mean of 3.001 V is read from an output still climbing at 125 C |
+| edge_to_plate | the clock driver's block bench gives 5.26 ns from CLK to plate at slow_cold, within the 6 ns budget, but 6.42 ns at the slow, 125 C, 1.08 V crossing, where the strobe is 3.27 ns; a phase holds until its next toggle, so the transfer does not shorten |
+| fast_cold_stall | in the schematic record of commit 85fa595 the active run at fast_cold ran through, but the standby run at fast_cold stopped with timestep too small at 6.000 us, naming net12 of the PHASE flop; the stop moves with any change of options or netlist |
+| standby_settling_hot | the standby window at fast_hot drifted by 7.7 mV on the schematic and 5.5 mV extracted in the runs of commit cfbbbbc, against the 6 mV that the settling check allows, with 1 us means rising from 2.9988 to 3.0029 V across the window; the merged standby deck drifted by 0.70 mV on the schematic record of commit 85fa595, but the slow tail's cause is not traced |
+| hot_wake | the hot wake bench (fast_hot, EN high from the start with VOUT at 3.06 V and segment B at its leakage equilibrium from an operating point of the parked array, then the range switch) and its droop row of at most 150 mV are not built yet |
+| wire_loads | the leaf schematics carry no estimated wire loads yet (the extraction's capacitance for the comparator and the pump unit, a floorplan estimate for the clock driver, divider and discharge) |
+| divider_trim | the 4-bit divider trim TRIM[3:0] and its trim search bench are not built yet |
+| sleep_range | the sleep range (SLEEP, 1 MHz, segment A alone) and its rows are not built yet |
