@@ -50,7 +50,7 @@ Every figure in this table comes from the sign-off run in `build/signoff/tollgat
 | fitted_capacity (project) | at least 165 uA |  | 197.2 uA |  |  | 32.23 uA |
 <!-- make datasheet: results end -->
 
-The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit cfbbbbc, which ended SIGNOFF PASS, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 20.9 uA at typical, 20.3 uA at slow_cold, 22.4 uA at fast_cold and 35.8 uA at fast_hot in the same run. The whole-circuit decks also print the figures that the design review asks for. The table gives them as the active deck printed them at each corner in that run.
+The table above is written by `make datasheet` from the last whole sign-off run, the `.ci/run` of commit 85fa595 on a clean clone, which ended SIGNOFF PASS after 65 minutes on 8 cores, and `doc/datasheet.md` gives every row with its curves, the model's accuracy and the open items. The standby supply, which the specification holds at typical only, was 22.3 uA at typical, 23.0 uA at slow_cold, 23.7 uA at fast_cold and 40.9 uA at fast_hot in the same run. The whole-circuit decks also print the figures that the design review asks for. The table below gives them as the active deck printed them at each corner in the `.ci/run` of commit cfbbbbc, before the latched decision and the gate clamps.
 
 | Figure | Budget | typical | slow_cold | fast_cold | fast_hot |
 |---|---|---|---|---|---|

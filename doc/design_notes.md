@@ -407,6 +407,18 @@ The schematic record (`tclsh scripts/records.tcl schematic typical slow_cold fas
 
 A copy of the schematic active deck at typical, run to 0.6 us beside those runs, took 85,946 iterations (82,311 on the extraction) and 374 s, 4.3 ms an iteration against 6.1 ms on the extraction. The extraction's 1,154 capacitors thus cost about two fifths more a step, and the steps are as many.
 
+## Sign-off run of the substrate-junction tubs
+
+The `.ci/run` of commit 85fa595 on a clean clone, with an empty HOME and nothing else on the machine, ended SIGNOFF PASS for all three configurations after 65 minutes on 8 cores. The macro's configuration started 2 minutes in and its rows took 59 minutes, with its three planted faults 4 minutes more. Each run took these times on one core, with eight runs side by side.
+
+| Bench | typical | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|---|
+| active (3.05 us) | 30.0 min | 33.2 min | 29.6 min | 29.1 min |
+| standby (14.5 us) | 23.4 min | 25.4 min | 23.1 min | 23.1 min |
+| model, transistor start-up (2 us) | 24.2 min | 25.8 min | 23.5 min | 23.5 min |
+
+The 30 comparator samples took 1.7 to 2.4 minutes each, the switches bench 16.4 minutes and the fit at slow_cold 5.5 minutes. Every `minutes` limit is more than twice these times. Every extracted whole-circuit run ran through. The active figures equal those of the run of commit bc7d4ca to the digits printed (3.0059 V, 41.8 mV, 0.8 us and 0.629 mA at typical), as the tubs' substrate diodes are the same, and the hv peaks were 3.034 to 3.122 V (the discharge NMOS, gate to drain, as EN fell) in the active runs and 3.020 to 3.042 V in the standby runs. The standby runs gave droops of 12.5 to 20.3 mV and drifts of 0.77 to 2.4 mV, and the comparator's offset sigma was 2.08 mV. The stretch efficiency read 39.84% at typical. The same decks had taken 84 to 98 minutes (active) and 65 to 68 minutes (standby) in the run of commit bc7d4ca, on another machine with two more simulations beside it. The tub change removed no element that the profile showed to cost time, so that difference is the machine's and its load's, not the circuit's. The whole-circuit runs still take twice the 15 minutes that each may take, and CI twice the 30 minutes it aims at.
+
 ## Open items
 
 These misses stand after the sign-off run of `.ci/run` on commit 636d818, with the pump array and the comparator extracted, except where a commit or a command is named.
