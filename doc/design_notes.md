@@ -417,7 +417,7 @@ The `.ci/run` of commit 85fa595 on a clean clone, with an empty HOME and nothing
 | standby (14.5 us) | 23.4 min | 25.4 min | 23.1 min | 23.1 min |
 | model, transistor start-up (2 us) | 24.2 min | 25.8 min | 23.5 min | 23.5 min |
 
-The 30 comparator samples took 1.7 to 2.4 minutes each, the switches bench 16.4 minutes and the fit at slow_cold 5.5 minutes. Every `minutes` limit is more than twice these times. Every extracted whole-circuit run ran through. The active figures equal those of the run of commit bc7d4ca to the digits printed (3.0059 V, 41.8 mV, 0.8 us and 0.629 mA at typical), as the tubs' substrate diodes are the same, and the hv peaks were 3.034 to 3.122 V (the discharge NMOS, gate to drain, as EN fell) in the active runs and 3.020 to 3.042 V in the standby runs. The standby runs gave droops of 12.5 to 20.3 mV and drifts of 0.77 to 2.4 mV, and the comparator's offset sigma was 2.08 mV. The stretch efficiency read 39.84% at typical. The same decks had taken 84 to 98 minutes (active) and 65 to 68 minutes (standby) in the run of commit bc7d4ca, on another machine with two more simulations beside it. The tub change removed no element that the profile showed to cost time, so that difference is the machine's and its load's, not the circuit's. The whole-circuit runs still take twice the 15 minutes that each may take, and CI twice the 30 minutes it aims at.
+The 30 comparator samples took 1.7 to 2.4 minutes each, the switches bench 16.4 minutes and the fit at slow_cold 5.5 minutes. Every `minutes` limit is more than twice these times. Every extracted whole-circuit run ran through. The active figures equal those of the run of commit bc7d4ca to the digits printed (3.0059 V, 41.8 mV, 0.8 us and 0.629 mA at typical), as the tubs' substrate diodes are the same, and the hv peaks were 3.034 to 3.122 V (the discharge NMOS, gate to drain, as EN fell) in the active runs and 3.020 to 3.042 V in the standby runs. The standby runs gave droops of 12.5 to 20.3 mV and drifts of 0.77 to 2.4 mV, and the comparator's offset sigma was 2.08 mV. The largest hv voltage, 3.122 V at slow_cold, was the discharge NMOS's gate to drain 0.98 ns after EN fell, where the run of commit bc7d4ca had read at most 3.095 V, so the figures near that edge do move between the two runs. The largest lv voltage was 1.427 V, PLB of segment A against VDD at fast_cold, 28 ns after the restart. The 0.25 us means of VOUT over the active window were 3.0057 to 3.0060 V at typical, 3.0027 to 3.0042 V at slow_cold and 3.0073 to 3.0095 V at fast_hot, and at fast_cold they rose 3.0044, 3.0062, 3.0073 V, so the fast_cold mean is read from an output still rising by about 3 mV, within the 6 mV that the settling check allows. The 1 us means of the standby window stayed within 2.9991 to 3.0029 V at every corner, and at fast_hot they rose by 1.9 mV. The stretch efficiency read 39.84% at typical. The same decks had taken 84 to 98 minutes (active) and 65 to 68 minutes (standby) in the run of commit bc7d4ca, on another machine with two more simulations beside it. The tub change removed no element that the profile showed to cost time, so that difference is the machine's and its load's, not the circuit's. The whole-circuit runs still take twice the 15 minutes that each may take, and CI twice the 30 minutes it aims at.
 
 ## Open items
 
