@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1, the review of the first whole circuit added cases R1 to R9, the review of the finished macro added cases C1 to C4 and M1 to M8, and the review of the revised plan added cases P1 to P5. The last column names the bench or run that covers the finding, or says that it is not built yet.
+The plan of tollgatepump was reviewed before any circuit was designed, by readers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan carries its fix. A second reading of the plan added case S1, the review of the first whole circuit added cases R1 to R9, the review of the finished macro added cases C1 to C4 and M1 to M8, the review of the revised plan added cases P1 to P5, and a start-up with EN high added case E1. The last column names the bench or run that covers the finding, or says that it is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,8 @@ The plan of tollgatepump was reviewed before any circuit was designed, by reader
      - moderate to minor
      - Not built yet, except that the standby and droop decks are merged into one deck.
      - not built yet.
+   * - E1
+     - With EN high at power-up, a standby start-up can run on segment A alone, and READY can read high early.
+     - minor
+     - The README and the datasheet require EN low until VDD is within its range.
+     - documents only.

@@ -471,7 +471,7 @@ proc datasheet::build {run readme output} {
         "| VDD | supply | 1.08 to 1.32 V | every block |" \
         "| VSS | ground | 0 V | substrate and return |" \
         "| VOUT | output | 3.0 V | regulated gate rail; 100 pF and the load sit outside the macro |" \
-        "| EN | input | VDD logic | high runs the pump, low parks it and discharges VOUT |" \
+        "| EN | input | VDD logic | high runs the pump, low parks it and discharges VOUT, and is held low until VDD is within its range |" \
         "| RANGE | input | VDD logic | high selects the active range, low the standby range |" \
         "| CLK | input | VDD logic | 40 MHz in the active range, 4 MHz in standby |" \
         "| VREF | input | 0.6 V | reference |" \
@@ -493,7 +493,7 @@ proc datasheet::build {run readme output} {
         lappend document "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] V | [dict get $corner temp] C | [dict get $corner res] | [dict get $corner cap] |"
     }
     lappend document "" \
-        "EN low parks both segments with every switch off and pulls VOUT to VSS through the discharge NMOS. When EN rises, both segments pump at every edge until the first decision above, after which RANGE low parks segment B. RANGE is sampled at a strobe, so segment B starts and stops at a phase edge. READY rises at the first decision above after a decision below since EN rose, and falls with EN or after eight decisions below in a row." ""
+        "EN low parks both segments with every switch off and pulls VOUT to VSS through the discharge NMOS. When EN rises, both segments pump at every edge until the first decision above, after which RANGE low parks segment B. RANGE is sampled at a strobe, so segment B starts and stops at a phase edge. READY rises at the first decision above after a decision below since EN rose, and falls with EN or after eight decisions below in a row. The controller is cleared only while EN is low. With EN high at power-up it starts in a random state, so READY can read high until eight decisions below clear it, and a start-up in the standby range can run on segment A alone." ""
 
     lappend document "## Specification" "" $summary ""
     if {[dict size $netlists]} {

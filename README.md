@@ -104,7 +104,7 @@ The first runs the whole macro on its schematic in ngspice in the active range a
 | VDD | supply | 1.08 to 1.32 V | every block |
 | VSS | ground | 0 V | substrate and return |
 | VOUT | output | 3.0 V | regulated gate rail; 100 pF and the load sit outside the macro |
-| EN | input | VDD logic | high runs the pump, low parks it and discharges VOUT |
+| EN | input | VDD logic | high runs the pump, low parks it and discharges VOUT, and is held low until VDD is within its range |
 | RANGE | input | VDD logic | high selects the active range, low the standby range |
 | CLK | input | VDD logic | 40 MHz in the active range, 4 MHz in standby |
 | VREF | input | 0.6 V | reference |
